@@ -344,6 +344,19 @@ transient, then read 1.08 mV at most over the four corners in all three
 benches on the extracted core (``signoff sim signoff/sahra.toml loop
 cmloop noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0``).
 
+That check can only show that the transfer is complete, and the loop
+bench's other eight cases took the vin = 0 charge moved by their own
+input. Held against a transient hold of their own, four of them missed
+in output common mode by 9.2 to 10.7 mV at tt and 12.1 to 13.9 mV at
+ff_cold (``signoff sim signoff/sahra.toml loop`` at each corner, before
+the change), because the CMFB switches' charge depends on the output level.
+Every loop case now runs its own transient hold and takes its operating
+point from it, and the case's residue must lie within 5 mV of
+2 vin - d Vref. The cmloop bench prints its sampling operating point
+against the transient's second sampling phase as op_check_sampling_mv,
+7.6 to 14.3 mV in CI run B because the servo keeps the sense voltage of
+the hold, and judges the hold.
+
 17. A failed measure in a loop
 ------------------------------
 

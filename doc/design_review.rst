@@ -9,8 +9,8 @@ Every finding below is a fault shown by a concrete failing case, with
 its severity, the fix taken and the bench, row or test that carries it.
 Unless another run is named, each latest result comes from the whole
 ``signoff run`` of ``.ci/run`` in a clean clone on 25 December 2026 at
-commit c6fde0e (CI run A below), with sahra_core simulated from its
-extracted layout and the other blocks from their schematics.
+commit fdbed9d (CI run B, as in the README), with sahra_core simulated
+from its extracted layout and the other blocks from their schematics.
 
 1. Findings on the plan
 -----------------------
