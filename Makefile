@@ -9,7 +9,7 @@ CONFIG  := signoff/sahra.toml
 DEVICES := nfet_01v8 pfet_01v8 nfet_01v8_lvt pfet_01v8_lvt
 TABLES  := $(foreach d,$(DEVICES),build/gmid/$(d).done)
 
-.PHONY: all venv tables layout run test signoff crossings plots pending clean
+.PHONY: all venv tables layout flow run test signoff crossings plots datasheet pending clean
 
 all: tables layout
 
@@ -36,6 +36,12 @@ layout: build/gds/sahra_core.gds
 
 build/gds/sahra_core.gds: layout/core.py | $(VENV)/.done
 	$(PY) layout/core.py $@
+
+# ---------------------------------------------------------------------
+#  Logic through the stock OpenROAD flow
+# ---------------------------------------------------------------------
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 # ---------------------------------------------------------------------
 #  Main job: the whole stage at typical through the function bench
@@ -66,6 +72,12 @@ crossings: venv layout
 plots: venv layout
 	$(PY) -m sahra.plots build/signoff/sahra/spec --out doc
 	$(PY) layout/plot.py build/gds/sahra_core.gds --out doc/core_layout.png
+
+# datasheet table of characteristics from the last whole sign-off run
+RUN ?= the last sign-off run
+datasheet: venv
+	$(PY) -m sahra.datasheet build/signoff/sahra/spec --name "$(RUN)" --out doc/characteristics.rst
+	$(PY) -m sahra.datasheet build/signoff/sahra/spec --name "$(RUN)" --markdown --out build/characteristics.md
 
 pending:
 	@cat signoff/pending

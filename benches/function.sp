@@ -9,6 +9,8 @@ SAHRA function bench
 * The residue is read from the charge the next stage captures.
 * It is read 0.15 ns after the next stage's top plates open, before its
 * bottom plates open, whose release moves both plates by a few mV.
+* The code register is read 1 ns after each judged hold's p2 fall, where
+* its code (code1, code0) = d + 1 of that hold is valid for one period.
 
 .include cells.sp
 .include supplies.sp
@@ -38,6 +40,7 @@ vinm_s vinm_s 0 pwl(0 0.9 205n 0.9 205.5n 0.675 305n 0.675 305.5n 1.125
 set num_threads=1
 save v(vinp) v(vinm) v(dhi) v(dlo) v(half) v(xnext.p1e) v(xnext.bp) v(xnext.tp) v(xnext.bm) v(xnext.tm)
 + v(voutp) v(voutm) v(vcm) v(clk) v(xdut.p1) v(xdut.p1e) v(xdut.p2) v(xdut.compclk)
++ v(code1) v(code0)
 tran 20p 1010n 0 50p
 
 * ---------------------------------------------------------------------
@@ -48,6 +51,7 @@ let vref = 0.5
 let worst = 0
 let code_errors = 0
 let worst_cm = 0
+let code_register_errors = 0
 let vres = v(xnext.bp) - v(xnext.tp) - v(xnext.bm) + v(xnext.tm)
 let vcm_error = (v(voutp) + v(voutm)) / 2 - v(vcm)
 let k = 3
@@ -112,6 +116,32 @@ while k le 10
   end
   let residue_mv = 1000 * captured
   let expected_mv = 1000 * expected
+
+* code register 1 ns after this hold's p2 fall, against d + 1 of this hold
+  let tp2end = -1
+  meas tran tp2end when v(xdut.p2)=v(half) fall=1 td=$&tfall
+  if (tp2end lt tfall) | (tp2end gt tfall + 5e-9)
+    echo "function: measure tp2end failed in pass $&point, no p2 fall within 5 ns"
+    quit 1
+  end
+  let tregister = tp2end + 1e-9
+  let code1_level = 1e9
+  let code0_level = 1e9
+  meas tran code1_level find v(code1) at=$&tregister
+  meas tran code0_level find v(code0) at=$&tregister
+  if code1_level gt 1e6
+    echo "function: measure code1_level failed in pass $&point"
+    quit 1
+  end
+  if code0_level gt 1e6
+    echo "function: measure code0_level failed in pass $&point"
+    quit 1
+  end
+  let code1_read = code1_level gt v(half)[0]
+  let code0_read = code0_level gt v(half)[0]
+  if (2 * code1_read + code0_read) ne (code + 1)
+    let code_register_errors = code_register_errors + 1
+  end
   echo "residue_mv_$&point = $&residue_mv"
   echo "expected_mv_$&point = $&expected_mv"
   echo "code_$&point = $&code"
@@ -119,6 +149,7 @@ while k le 10
 end
 echo "residue_error_mv = $&worst"
 echo "code_errors = $&code_errors"
+echo "code_register_errors = $&code_register_errors"
 echo "output_cm_error_mv = $&worst_cm"
 
 * ---------------------------------------------------------------------

@@ -190,6 +190,9 @@ foreach label dpos dneg dzero zpos zneg dpos_edge dneg_edge zpos_edge zneg_edge
     quit 1
   end
   let margin = 180 + phase_at
+  let gain_curve_db = 20 * log10(magnitude)
+  set loop_file = "loop_{$label}.txt"
+  print gain_curve_db phase > $loop_file
   let gain_db = 20 * log10(dc_gain)
   let crossover_mhz = crossover / 1e6
   echo "phase_margin_deg = $&margin"

@@ -22,13 +22,16 @@ vinm_s vinm_s 0 pwl(0 1.125 250n 1.125 10150n 0.675 10300n 0.675)
 
 .control
 set num_threads=1
-save v(half) v(xnext.p1e) v(xnext.bp) v(xnext.tp) v(xnext.bm) v(xnext.tm)
+save v(half) v(xnext.p1e) v(xnext.bp) v(xnext.tp) v(xnext.bm) v(xnext.tm) v(vinp) v(vinm)
 * A 0.5 ns step limit: ngspice runs of this deck at tt read the largest
 * residue as 0.39951 V with it and 0.39946 V with 0.1 ns, in about a quarter of
 * the time.
 tran 0.5n 10210n 0 0.5n
 let vres = v(xnext.bp) - v(xnext.tp) - v(xnext.bm) + v(xnext.tm)
+let vin = v(vinp) - v(vinm)
 let worst = 0
+let inputs = vector(100)
+let residues = vector(100)
 let k = 3
 while k le 102
   let point = k - 2
@@ -52,8 +55,26 @@ while k le 102
   if abs(captured) gt worst
     let worst = abs(captured)
   end
+
+* input of that conversion, at the stage's own sampling instant
+  let tsample = topen - 50e-9
+  let sampled = 1e9
+  meas tran sampled find vin at=$&tsample
+  if sampled gt 1e6
+    echo "ramp: measure sampled failed in pass $&point"
+    quit 1
+  end
+  let inputs[point - 1] = sampled
+  let residues[point - 1] = captured
   let k = k + 1
 end
 echo "residue_max_v = $&worst"
+
+* transfer listing, in a plot of its own so no time scale comes with it
+set tran_plot = $curplot
+setplot new
+let inputs = {$tran_plot}.inputs
+let residues = {$tran_plot}.residues
+print inputs residues > ramp.txt
 .endc
 .end

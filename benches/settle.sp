@@ -16,6 +16,7 @@ SAHRA settle bench
 .control
 set num_threads=1
 save v(xdut.p2) v(clk) v(voutp) v(voutm) v(dhi) v(dlo) v(half)
++ v(xdut.selp) v(xdut.selz) v(xdut.seln)
 * A 0.1 ns step limit: ngspice runs of this deck at ss_cold read the worst
 * error at 40 ns as 0.0252 % with it and 0.0238 % with 50 ps, and every
 * settling time within 0.2 ns, in about 60 % of the time.
@@ -57,5 +58,34 @@ while k lt 8
   echo "code_$name = $&code"
 end
 echo "code_errors = $&code_errors"
+
+* ---------------------------------------------------------------------
+*  DAC select of each judged hold, from p2 rise
+* ---------------------------------------------------------------------
+* The holds just past a threshold leave the comparators 10 to 15 mV of
+* overdrive, so they give the slowest decisions.
+let select = max(max(v(xdut.selp), v(xdut.selz)), v(xdut.seln))
+let select_worst = 0
+let k = 0
+while k lt 8
+  let tsearch = starts[k] - 5e-9
+  let tp2 = -1
+  let tselect = -1
+  meas tran tp2 when v(xdut.p2)=v(half) rise=1 td=$&tsearch
+  meas tran tselect when select=v(half) rise=1 td=$&tsearch
+  if (tp2 lt tsearch) | (tselect lt tp2) | (tselect gt tp2 + 5e-9)
+    echo "settle: measure of the select timing failed in hold $&k"
+    quit 1
+  end
+  let select_delay = (tselect - tp2) * 1e9
+  if select_delay gt select_worst
+    let select_worst = select_delay
+  end
+  let k = k + 1
+  set index = "$&k"
+  set name = $names[$index]
+  echo "select_ns_$name = $&select_delay"
+end
+echo "select_ns = $&select_worst"
 .endc
 .end

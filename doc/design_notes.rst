@@ -634,3 +634,81 @@ which misses at ss_cold as in the sign-off.
      - 0.80
      - 1.08
      - 0.68
+
+The function bench was run again at the four crossings once the code
+register was in the stage (``signoff sim
+signoff/crossings/sahra_crossings.toml function --samples 0 --corner
+ss_cold,ff_hot_low,ss_rc_low,ff_rc_high``). code_register gave no error
+at any of them, the residue error was 1.40 mV at most (ss_rc_low) and the
+output common mode 5.32 mV at most (ss_rc_low), and the phase timing
+rows kept their least margins at ff_rc_high (handover 0.682 ns,
+nonoverlap 0.391 ns).
+
+25. Code register and the decode in SystemVerilog
+-------------------------------------------------
+
+The select decode and the code register are written twice, in
+SystemVerilog (rtl/sahra_logic.sv) and from kit standard cells
+(spice/logic.sp), which the transistor-level stage uses. The register is
+two sky130_fd_sc_hd__dfrtn_1 flops clocked on p2 fall and cleared by
+rstn, and code0 comes from an and2b_1 (dlo and not dhi), because dhi
+high with dlo low never occurs. The register reads dhi and dlo straight
+from the SR latches, so the decode's inner nets carry no added load.
+
+The logic bench proves the two descriptions the same with Yosys. The
+kit-cell subcircuit is turned into a structural Verilog netlist by
+benches/logic/spice_to_verilog.py, with the cell functions from the
+kit's Liberty, and a miter of both is proved by induction from a cycle
+with rstn low. clk2fflogic keeps the clock edges and the clear as logic,
+so a flop on the wrong edge or a missing clear fails the proof. The same
+bench runs a self-checking testbench in Icarus over every ordered pair
+of the 64 input combinations and 16 conversions with the timing table's
+sequences, and a reset test that fails on any unknown or floating output
+from 0.05 ns after rstn falls. Icarus 13's $isunknown returned 1 on known
+values, so both testbenches test each bit for 0 and 1 instead.
+
+The function bench reads code1 and code0 1 ns after each judged hold's
+p2 fall and counts every code other than d + 1 in the row code_register.
+``signoff sim signoff/sahra.toml function`` gave no error at tt, at tt
+with 85 C and 1.71 V, and at ss_cold, with the residues unchanged within a
+few uV and the output common mode within 7 uV. The phase timing moved
+by 2 ps at most, because the two flops' clock pins now load p2.
+
+26. Timing of the logic through the stock flow
+----------------------------------------------
+
+flow/run.py runs the kit's stock OpenROAD flow on sky130hd for
+rtl/sahra_logic.sv with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty of sky130_fd_sc_hd and a 5% derate. No Liberty of the kit
+sits at 1.71 V. The slow one bounds the specification's slow corners by
+its lower supply. The constraints follow the timing
+table. The decisions arrive at most 0.5 ns after p2 rise, because a
+copy of the settle bench that also printed the comparators' ready time,
+run at ss_cold, gave ready 0.08 to 0.27 ns before p2 rise on holds 10 to
+15 mV past a threshold.
+Every select is on by p2 rise + 1.5 ns and off within 0.5 ns of p2 fall,
+before p1 rises.
+
+The first run missed setup by 0.72 ns at the slow corner. The tree
+builder buffered p2 ahead of the select gates and synthesis moved p2 to
+the first gate of each select, so the selects fell 0.64 to 1.0 ns after
+p2. The code outputs came 1.72 ns after p2 fall against the ports
+table's 1 ns, because the tree added 0.77 ns ahead of the 0.95 ns
+dfrtn_1. Each select pair is now a module that synthesis keeps whole,
+with p2 into its last gate, and the register clocks on its own inverted
+copy of p2, so the tree is built behind that inverter and never touches
+p2. Active-low code blocks keep every select two gates from the
+decisions. Those changes gave -0.100, +0.046 and, with a 0.1 ns repair
+margin, +0.117 ns at the slow corner (``python3 flow/run.py``, three
+runs), with the selects off 0.33 to 0.36 ns after p2 fall.
+
+The routed register gives the code 1.50 ns after p2 fall at the slow
+Liberty (inverter, two tree buffers and a dfrtp_1), and no kit flop
+reaches the ports table's 1 ns there with the derate (dfrtn_1 alone
+takes 1.00 ns). The code outputs are therefore specified valid from
+p2 fall + 2.0 ns, in the datasheet and in the flow's constraints. The
+stage itself uses the kit-cell register of spice/logic.sp, with no tree,
+whose code the function bench reads 1 ns after p2 fall at every corner
+and crossing. rstn may change only within 2 ns of clk rise, so its
+release stays half a period from the capturing fall, and the constraints
+time its recovery and removal on that window.

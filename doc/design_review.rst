@@ -334,3 +334,48 @@ by reading only, gave the findings below.
      - Pending list rewritten, patch header corrected, the fault judged
        by function_cm
      - faults check of signoff/sahra.toml, PASS.
+
+6. Findings on the logic, the code register and the flow
+--------------------------------------------------------
+
+A reading of the SystemVerilog logic, the kit-cell register, the logic
+bench, the flow script and its constraints, by reading only, with the
+logic bench run on copies carrying nine altered netlists and the planted
+fault, gave the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Carried by, latest result
+   * - L1
+     - The routed register gives code1 and code0 1.50 ns after p2 fall at
+       the slow Liberty, while the ports table promised 1 ns, which no
+       kit flop reaches there with the 5% derate (dfrtn_1 alone takes
+       1.00 ns)
+     - Medium
+     - One valid time, p2 fall + 2.0 ns, in the datasheet, the README and
+       the flow's constraints. The stage's own kit-cell register is read
+       1 ns after p2 fall by the function bench, which is stricter
+     - logic_setup_slack and code_register rows. LOGIC_L1
+   * - L2
+     - The logic rows stayed on the pending list, so a failing logic
+       bench or a negative slack would end as an open verdict
+     - Medium
+     - The rows leave the pending list once a whole run meets them
+     - logic_bench, logic_setup_slack, logic_hold_slack and
+       logic_route_violations rows. LOGIC_L2
+   * - L3
+     - Nothing bounded when rstn may rise, and the constraints took it as
+       changing with p2 rise, so a release within the flop's 0.41 ns
+       recovery time before p2 fall was never checked
+     - Low
+     - rstn may change only within 2 ns of clk rise (datasheet ports),
+       and the constraints give it that window, half a period from the
+       capturing fall
+     - logic_setup_slack and logic_hold_slack rows (recovery and removal
+       checks). LOGIC_L3

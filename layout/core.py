@@ -28,7 +28,7 @@ SIZE = {
 }
 MIM_UNIT = 7.76                     # Cs and Cf unit, square
 MIM_CMFB = 4.6                      # CMFB sense and refresh capacitors
-RF_POLY  = (0.69, 1.25)             # res_high_po width and length
+RF_POLY  = (0.69, 0.7)              # res_high_po width and length
 
 # ---------------------------------------------------------------------
 #  Layers
@@ -780,6 +780,8 @@ def switch_column(x0, y_top, arr):
         c = res_x[i] + w / 2
         ty = (isl_p if side == "p" else isl_m)["track_y"]["mid" + side]
         via("via1", c - 0.16, ty - 0.16, c + 0.16, ty + 0.16)
+        head = heads[i][1]
+        box("met1", c - 0.16, min(ty - 0.16, head[1]), c + 0.16, max(ty + 0.16, head[1] + 0.1))
     plate_y = {"cfbp": yr - 4.0, "cfbm": yr - 4.7}
     for i, net in ((1, "cfbp"), (2, "cfbm")):
         c = res_x[i] + w / 2

@@ -345,10 +345,11 @@ TGB = Block("sahra_tgb", "lvt transmission-gate unit, bodies on a channel termin
 ], units=[("xn", "xp", "channel", "tt", LEVELS), ("xn", "xp", "channel", "ss_cold", LEVELS)])
 
 RF = Block("sahra_rf", "pole-zero cancelling resistance", [
-    Row("xr",   "res_high_po", None, Poly(1.27e3, 0.69),          "ss_hot"),
+    Row("xr",   "res_high_po", None, Poly(0.97e3, 0.69),          "ss_hot"),
 ], notes=["The poly part starts from (m + 1)/gm with m = 1 and gm 1.2 mS at ss_hot, 1.67 kOhm. On the extracted",
           "core the wiring of the bottom plates and summing nodes moves the switch pole, and the settle bench",
-          "settled fastest at every corner with 1.27 kOhm. Its length is the sized figure.",
+          "settled fastest at every corner with 1.27 kOhm. The model then put the zero 3 to 11% below the",
+          "nearest pole at every corner, so the part was cut to 0.97 kOhm. Its length is the sized figure.",
           "The replica of the feedback switch is two sahra_tgb units, sized in that sheet."])
 
 DIGITAL = "Digital-style devices are sized by rules, and their figures are at full drive (|VGS| = |VDS| = VDD, tt)."

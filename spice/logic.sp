@@ -1,8 +1,9 @@
 * =====================================================================
-*  logic.sp -- DAC select decode gated by p2 and ready
+*  logic.sp -- DAC select decode and code register
 * =====================================================================
 
-.subckt sahra_logic p2 dhi dlo rdyhi rdylo selp selpb selz selzb seln selnb vdd vss
+.subckt sahra_logic p2 dhi dlo rdyhi rdylo selp selpb selz selzb seln selnb
++ code1 code0 rstn vdd vss
 
 * code complements and tie
 Xinvhi    dhi                         vss vss vdd vdd dhi_n  sky130_fd_sc_hd__inv_1
@@ -24,5 +25,13 @@ Xselz     p2     enz                  vss vss vdd vdd selz   sky130_fd_sc_hd__an
 Xselzb    p2     enz    tie_hi        vss vss vdd vdd selzb  sky130_fd_sc_hd__nand3_1 $ stack delay matches the true edge
 Xseln     p2     enn                  vss vss vdd vdd seln   sky130_fd_sc_hd__and2_4 $ 15 fF load
 Xselnb    p2     enn    tie_hi        vss vss vdd vdd selnb  sky130_fd_sc_hd__nand3_1 $ stack delay matches the true edge
+
+* code register, d + 1 on p2 fall
+* dhi high with dlo low never occurs, so dhi alone gives code 10. The
+* register reads dhi and dlo rather than the decode's inner nets, so the
+* selects see no added load.
+Xcode0d   dhi    dlo                  vss vss vdd vdd code0d sky130_fd_sc_hd__and2b_1 $ least size, one D input
+Xcode1    p2     dhi    rstn          vss vss vdd vdd code1  sky130_fd_sc_hd__dfrtn_1 $ least size for 15 fF load
+Xcode0    p2     code0d rstn          vss vss vdd vdd code0  sky130_fd_sc_hd__dfrtn_1 $ least size for 15 fF load
 
 .ends sahra_logic

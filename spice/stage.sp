@@ -3,7 +3,7 @@
 * =====================================================================
 
 .subckt sahra_stage vinp vinm voutp voutm vrefp vrefn vcm vthp vthn clk ibias
-+ dhi dlo vdd vss
++ dhi dlo code1 code0 rstn vdd vss
 
 * ---------------------------------------------------------------------
 *  Clocks and bias
@@ -17,7 +17,8 @@ xbias ibias vbn vbp vcasn vcasp vcmbias vdd vss sahra_bias
 * The low comparator gets the thresholds swapped, so dlo is high above -Vref/4.
 xchi vinp vinm vthp vthn compclk dhi dhib rdyhi vdd vss sahra_comp
 xclo vinp vinm vthn vthp compclk dlo dlob rdylo vdd vss sahra_comp
-xlogic p2 dhi dlo rdyhi rdylo selp selpb selz selzb seln selnb vdd vss sahra_logic
+xlogic p2 dhi dlo rdyhi rdylo selp selpb selz selzb seln selnb
++ code1 code0 rstn vdd vss sahra_logic
 
 * ---------------------------------------------------------------------
 *  Core
@@ -76,6 +77,10 @@ cwselz selz vss 5f
 cwselzb selzb vss 5f
 cwseln seln vss 5f
 cwselnb selnb vss 5f
+* code register outputs and its reset
+cwcode1 code1 vss 5f
+cwcode0 code0 vss 5f
+cwrstn  rstn  vss 5f
 cwinp  vinp vss 20f
 cwinm  vinm vss 20f
 .ends sahra_stage

@@ -62,7 +62,7 @@ The blocks are listed in the table below.
 | sahra_cmfb   | spice/cmfb.sp     | Two-phase switched-capacitor CMFB |
 | sahra_comp   | spice/comp.sp     | StrongARM with threshold pair, SR latch, ready |
 | sahra_clkgen | spice/clkgen.sp   | Non-overlapping p1, p1e, p2 and compclk |
-| sahra_logic  | spice/logic.sp    | DAC select decode from kit standard cells |
+| sahra_logic  | spice/logic.sp    | DAC select decode and code register from kit standard cells, also in rtl/sahra_logic.sv |
 | sahra_tg     | spice/switch.sp   | lvt transmission-gate unit, bodies on the rails |
 | sahra_tgb    | spice/switch_body.sp | lvt transmission-gate unit, bodies on a channel terminal, 5.4 to 5.5 kOhm at tt |
 | sahra_rf     | spice/rf.sp       | Replica of the feedback switch and res_high_po |
@@ -146,18 +146,24 @@ DAC switch's junction.
 | clk          | in        | 0 to vdd, 10 MHz   | Master clock, high half is the hold |
 | ibias        | in        | 10 uA into the pin | Bias current |
 | dhi, dlo     | out       | CMOS               | Comparator decisions from the SR latches |
+| code1, code0 | out       | CMOS               | Registered d + 1 (00, 01, 10), loaded at p2 fall |
+| rstn         | in        | CMOS               | Clears the code register while low, changes within 2 ns of clk rise |
 | vdd, vss     | supply    | 1.71 to 1.89 V     | Single supply |
 
 dhi and dlo are the outputs of the two comparators' SR latches, valid from
-p2 + 1.5 ns to the next compclk rise, and the stage has no other code
-output. Each is high when vin = vinp - vinm lies above its threshold, so
-d = dhi + dlo - 1, as the table below gives.
+p2 + 1.5 ns to the next compclk rise. Each is high when vin = vinp - vinm
+lies above its threshold, so d = dhi + dlo - 1, as the table below gives.
+The code register gives the back end d + 1 on code1 and code0, valid
+from 2 ns after p2 fall for one period. The stage's kit-cell register
+gives it within 1 ns, where the function bench reads it, and the 2 ns
+also covers the logic as routed by the stock flow. rstn may change only
+within 2 ns of clk rise.
 
-| Input region              | dhi | dlo | d  | Residue      |
-|---------------------------|-----|-----|----|--------------|
-| vin > +Vref/4             | 1   | 1   | +1 | 2 vin - Vref |
-| -Vref/4 < vin < +Vref/4   | 0   | 1   | 0  | 2 vin        |
-| vin < -Vref/4             | 0   | 0   | -1 | 2 vin + Vref |
+| Input region              | dhi | dlo | d  | code1 code0 | Residue      |
+|---------------------------|-----|-----|----|-------------|--------------|
+| vin > +Vref/4             | 1   | 1   | +1 | 1 0         | 2 vin - Vref |
+| -Vref/4 < vin < +Vref/4   | 0   | 1   | 0  | 0 1         | 2 vin        |
+| vin < -Vref/4             | 0   | 0   | -1 | 0 0         | 2 vin + Vref |
 
 ## 4. Use
 
@@ -172,7 +178,8 @@ run with:
 
     make test
 
-Both need ngspice, Magic, Netgen, KLayout and the SKY130 kit under
+Both need ngspice, Magic, Netgen, KLayout, Yosys, Icarus Verilog, the
+OpenROAD flow scripts under $FLOW_HOME and the SKY130 kit under
 $PDK_ROOT. The project also needs `signoff`, the sign-off command, which
 checks the drawn core (DRC, LVS, extraction) and judges every row of the
 specification over the corners on the extracted core:
@@ -182,7 +189,8 @@ specification over the corners on the extracted core:
 Only a last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 every failed item is on signoff/pending, which `make pending` prints.
 `bash .ci/run` builds the tables and the layout, runs the tests and the
-whole sign-off of both configurations. `make layout` writes
+whole sign-off of both configurations. `make flow` runs the logic
+through the stock OpenROAD flow into build/flow. `make layout` writes
 build/gds/sahra_core.gds, `make crossings` runs each block's shortest
 bench at the crossings of the corner ranges, and `make plots` draws the
 datasheet plots from the last sign-off run.
@@ -195,8 +203,10 @@ The project is laid out as below.
 |-------------------|---------|
 | spice/            | Block subcircuits, the LVS reference of the drawn core |
 | layout/           | gdstk script of the drawn core and its plot |
-| benches/          | ngspice decks, one for each bench of signoff/sahra.toml |
-| sahra/            | gm/ID tables, sizing sheet, settling and noise extractors |
+| rtl/              | SystemVerilog of the select decode and code register |
+| flow/             | Stock OpenROAD flow run of the logic on sky130hd |
+| benches/          | ngspice decks of signoff/sahra.toml, and the logic and model command benches |
+| sahra/            | gm/ID tables, sizing sheet, settling and noise extractors, hold model, datasheet table and plots |
 | tests/            | Extractor and sizing tests, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/          | Sign-off configurations, locked limits, pending list, crossing corners |
-| doc/              | Design review, design notes, floor plan |
+| doc/              | Datasheet, design review, design notes, floor plan, plots |
