@@ -712,3 +712,55 @@ whose code the function bench reads 1 ns after p2 fall at every corner
 and crossing. rstn may change only within 2 ns of clk rise, so its
 release stays half a period from the capturing fall, and the constraints
 time its recovery and removal on that window.
+
+27. Hold model and its agreement
+--------------------------------
+
+The model (sahra/model.py) first took each switch's on-resistance from
+the network at the hold's final level. At ss_cold and ss_hot it then
+tracked the transistors worst on the holds just past a threshold with
+d = +1 and -1, 15 ns into the hold (model_track 24.7 and 27.3 against
+10). Those holds step the DAC by vref - vin, so the Cs bottom plate moves
+from near mid-rail to a reference and the output and feedback nodes from
+mid-rail to the residue. On that path the DAC switch, the next stage's
+switch and, less so, the feedback switch and its replica are weaker than
+at the final level, so the model settled too fast with rf shorted and
+overshot too far with rf in place. The network deck now reads each
+switch's conductance at 15 levels between -0.35 and 0.35 V a side, and
+the model integrates it over the channel as the nodes move. Each table is
+scaled to 1 at the final level, so the small-signal network, the final
+value and the doublet figure are unchanged. On the same ss_cold records
+(``python3 -m sahra.model --reuse``) model_track went from 24.7 to 12.7
+and model_agreement from 0.012 to 0.006 mV, and at tt from 4.3 to 4.6
+and 0.0075 to 0.0080 mV. Reading the OTA's transfer curve at each hold's
+own output levels instead of at mid-rail moved the curve by less than
+0.2% and model_track by 0.2, so it was not kept. The worst item left is
+the full-scale hold with rf 15 ns into the hold at ss_cold (-1.70 mV
+against -1.32 mV), where the next stage's switch table dominates.
+
+An earlier --reuse figure was read while the network deck was still
+writing its log. --reuse now fails unless every deck's log is complete,
+and ngspice's own notes go to a file of their own, because they once
+split a record line of the log in two.
+
+28. rf poly cut on the model's doublet
+--------------------------------------
+
+The model's doublet figures put the rf zero below the nearest pole at
+every corner and code: by 5 to 6% at tt and 3 to 6% at ss_hot, by 9 to
+11% at ff_cold, and by 5% at ss_cold except on the d = +1 and -1 holds
+just past a threshold, where it was 20.1% (zero 27.2 MHz, pole
+34.0 MHz). On those holds the DAC switch sits at a reference, 7.2 kOhm
+at ss_cold against 8.0 kOhm to vcm, which lifts the switch pole, while the
+feedback switch and its replica sit near mid-rail. The whole Cf branch
+holds two copies of ron_f and the poly, so a shorter poly lifts the zero
+at every corner. The poly was cut from 1.25 to 0.7 um (1.27 to
+0.97 kOhm at ss_hot, sized in the sizing sheet). At 0.5 um Magic's rules
+read the resistor as narrower than 0.35 um. A copy of the design with the
+shorter poly gave, on the model bench at ss_cold, model_doublet 15.6%,
+settling 0.023% at 40 ns against 0.028% before, and 0.145% at 30 ns
+against 0.193%, and at tt every hold within 0.1% by 14.5 ns
+(``signoff sim signoff/sahra.toml model --corner ss_cold`` and
+``--corner tt``, settling read from the bench's own stage records by
+``python -m sahra.settling``). The figures at every corner are those of
+the last sign-off run.

@@ -19,8 +19,9 @@ the feedback switch ron_f, the zero lands on the pole for
     rf = m ron_s - ron_f + (m + 1)/gm
 
 rf is a copy of the feedback switch on p2 (it tracks ron over corners and
-codes) in series with res_high_po sized for (m + 1)/gm at ss_hot and
-shortened to 1.27 kOhm for the wiring of the drawn core. The DAC
+codes) in series with res_high_po sized for (m + 1)/gm at ss_hot, then
+shortened to 0.97 kOhm at ss_hot for the wiring of the drawn core and to
+put the zero on the switch pole at every corner. The DAC
 switches, the feedback switches and the replica are whole numbers of one
 transmission-gate unit whose bodies sit on a channel terminal (sahra_tgb),
 so the unit's on-resistance stays within 14% over 0.65 to 1.15 V at every
