@@ -14,6 +14,12 @@ SAHRA loop bench
 .include supplies.sp
 .include hold.sp
 
+* 1 pF of bias line on ibias. Without it the transient of the dpos_edge
+* case stopped at its first step at tt (timestep too small at ibias) once
+* the rf poly was cut to 0.7 um, while the other eight cases and corners
+* ran.
+cibias ibias 0 1p
+
 .control
 set num_threads=1
 save v(vdd) v(voutp) v(voutm) v(oap) v(oam) v(xcore.sump) v(xcore.summ) v(csbp) v(cfbp) v(csbm) v(cfbm)

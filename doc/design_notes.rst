@@ -764,3 +764,15 @@ against 0.193%, and at tt every hold within 0.1% by 14.5 ns
 ``--corner tt``, settling read from the bench's own stage records by
 ``python -m sahra.settling``). The figures at every corner are those of
 the last sign-off run.
+
+29. Loop bench stopped at tt after the rf cut
+---------------------------------------------
+
+With the rf poly at 0.7 um, the loop bench's transient of the dpos_edge
+case stopped at its first step at tt, with the timestep too small at
+ibias, in the whole sign-off run of that design. The other eight cases
+at tt and all nine at the other corners ran. Solving with Gear
+integration stopped at the same point. The bench now puts 1 pF of bias
+line on ibias, as a bias current brought from outside the block has,
+and then ran every case at tt with phase margins of 78.9 to 79.8 deg
+(``signoff sim signoff/sahra.toml loop --corner tt`` on a copy).
