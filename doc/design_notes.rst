@@ -776,3 +776,29 @@ integration stopped at the same point. The bench now puts 1 pF of bias
 line on ibias, as a bias current brought from outside the block has,
 and then ran every case at tt with phase margins of 78.9 to 79.8 deg
 (``signoff sim signoff/sahra.toml loop --corner tt`` on a copy).
+
+30. Crossings of the final design
+---------------------------------
+
+``make crossings`` was run again on the design of CI run C, with the rf
+poly at 0.7 um, the code register and the 1 pF on ibias in the loop
+bench. Every row was met at the four crossings, with settling 0.023%
+(ss_cold), phase margin 73.0 deg (ss_cold), cm_phase_margin 73.6 deg
+(ss_rc_low), function 1.40 mV and function_cm 5.31 mV (ss_rc_low),
+code_register and function_code with no error, select_valid 0.28 ns,
+startup 1.20 us and op_check 1.09 mV at most. The stretch row
+settling_30ns missed at ss_cold as in the sign-off (0.145%).
+
+31. Model bench hung on the textbook rf at ff_cold
+--------------------------------------------------
+
+The planted fault of rf sized by the textbook formula ran the model
+bench at every corner. In CI run C it moved model_doublet to 73, 67 and
+66% at tt, ss_hot and ss_cold, but at ff_cold one point of the network
+deck's switch tables failed its operating point after gmin and source
+stepping, and ngspice fell back to a transient operating point that was
+still running after an hour. The entry was taken out of the
+configuration and is listed in signoff/pending. The deck must fail such
+a point at once before the entry comes back. The fault is still judged
+by settling (a listed miss, 0.082% at ss_hot) and by speedup (0.93 at
+tt).

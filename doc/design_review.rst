@@ -9,7 +9,7 @@ Every finding below is a fault shown by a concrete failing case, with
 its severity, the fix taken and the bench, row or test that carries it.
 Unless another run is named, each latest result comes from the whole
 ``signoff run`` of ``.ci/run`` in a clean clone on 25 December 2026 at
-commit fdbed9d (CI run B, as in the README), with sahra_core simulated
+commit b1f4776 (CI run C, as in the README), with sahra_core simulated
 from its extracted layout and the other blocks from their schematics.
 
 1. Findings on the plan
@@ -34,8 +34,9 @@ faults in the table below.
      - rf = m ron_s - ron_f + (m + 1)/gm, the replica a copy of the
        feedback switch (two units), res_high_po sized at ss_hot and
        shortened for the drawn core's wiring
-     - settling and speedup rows. settling 0.028% worst (ss_cold),
-       speedup 1.97 at tt. The model's doublet spacing is not built yet.
+     - settling and speedup rows, model_doublet. settling 0.023% worst
+       (ss_cold), speedup 2.06 at tt, model_doublet 15.6% worst
+       (ss_cold, d = +-1).
    * - R2
      - Switches of 1 to 3 kOhm leave the switch pole far above the loop,
        so the speedup ratio stays near 1.2
@@ -61,7 +62,7 @@ faults in the table below.
      - The OTA idles open-loop in p1 and starts the hold from a rail
      - Medium
      - Output reset switch across voutp and voutm on p1
-     - settling_mismatch row, 8 seeds, now at ss_cold (C3). 0.046%
+     - settling_mismatch row, 8 seeds, now at ss_cold (C3). 0.030%
        worst.
    * - R6
      - Gain points 25 mV from a threshold pick the wrong code under
@@ -97,14 +98,15 @@ faults in the table below.
      - Medium
      - Last exit from the band, 500 ns holds, tests of an underdamped
        step, a slow doublet and a record that never settles
-     - ``make test``. 51 tests pass.
+     - ``make test``. 98 tests pass.
    * - R11
      - One fixed rf tolerance cannot hold as gm moves over corners
      - Low
      - Poly part sized at ss_hot, zero within 20% of the switch pole at
        every corner and code
-     - settling row at every corner. The model's doublet spacing is not
-       built yet and is listed as model_doublet.
+     - settling row at every corner, model_doublet. 15.6% worst
+       (ss_cold, d = +-1), after the poly was cut to 0.7 um (Design
+       Notes, note 28).
 
 2. Cases from a second reading
 ------------------------------
@@ -125,15 +127,16 @@ cases, listed below with their state.
        residue from the warm-up, which helped the step
      - Each judged hold follows a conversion that leaves the opposite
        residue on the load, in settle and speedup
-     - settling row, met. The model, which must start from the opposite
-       residue too, is not built yet.
+     - settling row, met. The model starts each hold from the opposite
+       residue too (model_agreement, 0.035 mV worst).
    * - 2
      - A code register clocked on p2 fall would update after the user
        latches dhi and dlo, pairing residue n with code n - 1
      - dhi and dlo are driven by the comparators' SR latches, valid from
        p2 + 1.5 ns to the next compclk rise, and the register gets its
        own outputs
-     - The register is not built yet and is listed as code_register.
+     - code_register row, no error at any corner (read 1 ns after p2
+       fall).
    * - 3
      - dhi and dlo had no stated encoding, and the flag reading takes
        vin = 0 for d = -1
@@ -164,8 +167,8 @@ below.
      - sahra_tgb, bodies on a channel terminal, 0.42/0.4 and 1.4/0.4 um,
        for the DAC, feedback and replica switches: 7.05 to 8.06 kOhm at
        ss_cold (Design Notes, note 13)
-     - settling and phase_margin rows at every corner and code. 0.028%
-       and 73.3 deg worst, both at ss_cold.
+     - settling and phase_margin rows at every corner and code. 0.023%
+       and 73.0 deg worst, both at ss_cold.
    * - R13
      - op_check_noise read 11.0 mV at ff_cold and 85 C, because the DC
        paths missed the charge of p1e fall
@@ -195,8 +198,8 @@ below.
      - High
      - Holds just past each threshold in settle, speedup and loop, each
        from the opposite residue, and speedup_worst printed
-     - settling row 0.028% worst (dpos_edge, ss_cold), phase_margin row,
-       speedup_worst 1.65 at tt (a goal).
+     - settling row 0.023% worst (ss_cold), phase_margin row,
+       speedup_worst 2.15 at tt (a goal).
    * - R17
      - A body on a channel terminal forward-biases a junction when an off
        switch holds 0.5 V
@@ -216,7 +219,10 @@ below.
      - The model's agreement at 40 ns cannot tell a wrong model
      - Medium
      - model_track at 15 and 25 ns into hold, with rf and shorted
-     - Not built yet, listed as model_track.
+     - model_track row. 4.6 at tt and 2.5 at ff_cold, missed at
+       ss_hot (18.7) and ss_cold (12.0) against 10, on the
+       pending list after three attempts (Design Notes, notes 27 and
+       28).
 
 4. Findings on the floor plan of the drawn core
 -----------------------------------------------
@@ -291,8 +297,8 @@ by reading only, gave the findings below.
        its sampling operating point against the transient's second
        sampling phase. op_check now shows that the transfer is complete,
        and the residue window shows the code and charge
-     - op_check rows 1.07 mV worst. op_check_sampling_mv is printed only,
-       10 to 14 mV (Design Notes, note 16).
+     - op_check rows 1.07 mV worst. op_check_sampling_mv is printed
+       only, 7.6 to 14.3 mV (Design Notes, note 16).
    * - C2
      - function_cm read 11.7 mV at the crossing of fast process with
        85 C and 1.71 V, where start-up never saw a correct common mode
@@ -309,7 +315,7 @@ by reading only, gave the findings below.
      - Medium
      - The settle bench prints each judged hold's decision and
        code_errors; settling_mismatch runs at ss_cold
-     - settling_mismatch row, 0.046% worst over 8 seeds at ss_cold.
+     - settling_mismatch row, 0.030% worst over 8 seeds at ss_cold.
    * - C4
      - In p1 the feedback node floats between the off feedback switch
        and replica, so the replica can hold about 0.4 V and forward-bias
@@ -361,14 +367,14 @@ fault, gave the findings below.
      - One valid time, p2 fall + 2.0 ns, in the datasheet, the README and
        the flow's constraints. The stage's own kit-cell register is read
        1 ns after p2 fall by the function bench, which is stricter
-     - logic_setup_slack and code_register rows. LOGIC_L1
+     - logic_setup_slack and code_register rows. logic_setup_slack 0.117 ns, code_register no error.
    * - L2
      - The logic rows stayed on the pending list, so a failing logic
        bench or a negative slack would end as an open verdict
      - Medium
      - The rows leave the pending list once a whole run meets them
      - logic_bench, logic_setup_slack, logic_hold_slack and
-       logic_route_violations rows. LOGIC_L2
+       logic_route_violations rows. The four rows met and off the pending list: failures 0, setup 0.117 ns, hold 47.5 ns, no violation.
    * - L3
      - Nothing bounded when rstn may rise, and the constraints took it as
        changing with p2 rise, so a release within the flop's 0.41 ns
@@ -378,4 +384,4 @@ fault, gave the findings below.
        and the constraints give it that window, half a period from the
        capturing fall
      - logic_setup_slack and logic_hold_slack rows (recovery and removal
-       checks). LOGIC_L3
+       checks). hold slack 47.5 ns with the window.

@@ -1,0 +1,308 @@
+.. =====================================================================
+..  datasheet.rst -- SAHRA residue stage datasheet
+.. =====================================================================
+
+SAHRA 1.5-bit Residue Stage
+===========================
+
+1. Description
+--------------
+
+SAHRA is the first stage of a 10-bit, 10 MS/s pipelined ADC on SKY130 at
+1.8 V. It samples a differential input of +-0.5 V, resolves it into
+d = -1, 0 or +1 with two comparators at +-Vref/4, and holds the residue
+2 vin - d Vref (Vref = 0.5 V) for the next stage. It is a fully
+differential flip-around stage with four 125 fF MIM units for Cs and four
+for Cf on each side, bottom-plate sampling, a folded-cascode OTA and a
+switched-capacitor common-mode loop. The residue settles to 0.1% within
+40 ns of p2 rise at every corner.
+
+The stage is sped up by pole-zero cancellation. The on-resistance of the
+small DAC and feedback switches forms a pole with the capacitor network
+near the loop bandwidth. A resistance rf in series with Cf puts a zero on
+that pole (Thermal Noise Effects Caused by Settling Time Optimization in
+Switched-Capacitor Circuits, section 2.1), so that the OTA's loop pole
+stays dominant:
+
+::
+
+    rf = m ron_s - ron_f + (m + 1)/gm        m = Cs/Cf = 1
+
+rf is a replica of the feedback switch, driven by p2, in series with a
+res_high_po strip, so that it tracks the switches over process,
+temperature and code. Every DAC switch, feedback switch and replica is a
+whole number of one transmission-gate unit whose bodies sit on a channel
+terminal, which keeps its on-resistance within 14% over the reference
+levels at every corner.
+
+The blocks are connected as drawn below.
+
+::
+
+     vinp,vinm --------+-------------------------------+
+                       |                               |
+               +-------v------+  dhi,dlo   +-----------v--------------------+
+    vthp,vthn->| 2x StrongARM |----------->| Cs, Cf flip-around network     |
+               | + SR latch   |  logic     | TG switches, DAC to vrefp,     |
+               +-------^------+ (selects,  | vcm, vrefn, rf = replica TG +  |
+                       |       register)   | res_high_po, output reset      |
+    clk --> clock generator (p1, p1e, p2, compclk)                        |
+                                           +-----------v-----------+
+    ibias --> bias ----------------------->| folded-cascode OTA    |--> voutp, voutm
+                                           | + switched-cap CMFB   |
+                                           +-----------------------+
+    code1, code0 <-- code register (p2 fall, rstn)
+
+The core (OTA, CMFB, rf networks, core switches and capacitor array) is
+drawn as one cell, sahra_core, of 20570 um2. Its floor plan and matching
+are described in the core layout document.
+
+2. Ports
+--------
+
+The top cell sahra_stage has the ports listed below. Every reference
+level comes from outside the stage.
+
+============  =========  ==================  ==================================================
+Port          Direction  Level               Function
+============  =========  ==================  ==================================================
+vinp, vinm    in         0.9 V +- 0.25 V     Differential input, full scale +-0.5 V
+voutp, voutm  out        0.9 V +- 0.25 V     Residue into the next stage
+vrefp, vrefn  in         1.15 V, 0.65 V      DAC reference, Vref = 0.5 V
+vcm           in         0.9 V               Common mode of top plates, CMFB and DAC zero
+vthp, vthn    in         0.9625 V, 0.8375 V  Comparator thresholds, vthp - vthn = Vref/4
+clk           in         0 to vdd, 10 MHz    Master clock, the high half is the hold
+ibias         in         10 uA into the pin  Bias current
+dhi, dlo      out        CMOS                Comparator decisions from the SR latches
+code1, code0  out        CMOS                Registered d + 1 (00, 01, 10) for the back end
+rstn          in         CMOS                Clears the code register while low
+vdd, vss      supply     1.71 to 1.89 V      Single supply
+============  =========  ==================  ==================================================
+
+The bodies of the DAC switches sit on vrefp, vrefn and vcm, so the
+references must be present whenever the input is. An input more than
+about 0.5 V above vrefp or below vrefn forward-biases a DAC switch's
+junction.
+
+The decisions and the registered code follow the table below.
+
+=========================  ===  ===  ==  ============  ============
+Input region               dhi  dlo  d   code1 code0   Residue
+=========================  ===  ===  ==  ============  ============
+vin > +Vref/4              1    1    +1  1 0           2 vin - Vref
+-Vref/4 < vin < +Vref/4    0    1    0   0 1           2 vin
+vin < -Vref/4              0    0    -1  0 0           2 vin + Vref
+=========================  ===  ===  ==  ============  ============
+
+3. Timing
+---------
+
+The clock generator derives every phase from clk, and its high half is
+the hold. Settling is timed from p2 rise and judged 40 ns later. The next
+stage runs the same generator on the inverted clock and samples 0.3 ns
+after clk falls. The events of one period are listed below with the edge
+each one is timed from, its limit and its worst figure over the four
+corners, with the row that judges it. Every figure of this datasheet
+comes from CI run C, the whole sign-off run of commit b1f4776 in a clean
+clone on 25 December 2026, unless another run is named.
+
+==============================  ======================  ==============  =============  ==================
+Event                           Reference edge          Limit           Worst figure   Row
+==============================  ======================  ==============  =============  ==================
+p1e falls, sampling instant     clk rise                0.3 ns nominal
+p1 falls, bottom plates open    p1e fall                0.2 ns least    0.245 ns       bottom_after_top
+compclk rises, decision         p1e fall                0 ns least      0.146 ns       compclk_after_p1e
+p2 rises, hold begins           p1 fall                 0.3 to 1.5 ns   0.391 ns       nonoverlap
+DAC selects valid               p2 rise                 1.5 ns most     0.280 ns       select_valid
+Settling judged                 p2 rise                 40 ns                          settling
+p2 and the DAC selects fall     next stage's p1e fall   0.3 ns least    0.682 ns       handover
+code1, code0 valid              p2 fall                 2 ns most       within 1 ns    code_register
+rstn changes                    clk rise                within 2 ns
+==============================  ======================  ==============  =============  ==================
+
+A DAC select is the AND of p2, both comparators' ready and its code, so
+no DAC switch is on before the decision or after p2 falls, and no two are
+on at once. The selects are timed through half supply on the holds just
+past a threshold, whose decisions are the slowest. The code register
+captures dhi and dlo on p2 fall, some 48 ns after the decision and 50 ns
+before the next compclk rise. The stage's register, from kit cells, is
+read 1 ns after p2 fall by the function bench with no error at any
+corner. The 2 ns limit also covers the logic as routed by the stock
+flow, whose register gives the code 1.50 ns after p2 fall at the slow
+Liberty. rstn must change within 2 ns of clk rise, so that its release
+stays half a period from the capturing edge.
+
+4. Electrical characteristics
+-----------------------------
+
+The table below gives every row of the specification and of the
+project's own at the four corners (tt at 27 C and 1.8 V; ss_hot at 85 C
+and 1.71 V; ss_cold at -40 C and 1.71 V; ff_cold at -40 C and 1.89 V),
+with its worst figure at each. Rows with 8 fixed mismatch seeds give the
+worst seed, and rows at one supply or temperature give the corner whose
+process they use. Source "extracted core" means the whole stage with
+sahra_core simulated from its extracted layout (capacitance only) and the
+other blocks from their schematics. The model's rows come from the model
+with parameters from block simulations at the same corner, the logic
+bench from Icarus and Yosys, and the slack rows from the routed logic.
+The table is generated from CI run C.
+
+.. include:: characteristics.rst
+
+Every row is met at every corner but two. model_track, a row of the
+project's own, is missed by the model at ss_hot and ss_cold (section 6).
+The stretch row settling_30ns is missed at ss_cold, on the d = +1 and -1
+holds just past a threshold, where the DAC steps the summing nodes by
+vref - vin and the OTA slews on its tail current for about 10 ns. The
+drawn core alone (its own configuration) has no DRC error in Magic or
+KLayout, matches its schematic in netgen, covers 20570 um2 and keeps
+73.0 deg of hold-loop phase margin at its worst corner with bench
+clocks and bias.
+
+5. Curves
+---------
+
+The curves below are drawn from the records of CI run C by ``make
+plots``.
+
+.. figure:: settle_corners.png
+
+   Settling error of the eight judged holds at each corner, from p2
+   rise. The dashed line is 0.1% and the dotted line 40 ns.
+
+.. figure:: speedup_tt.png
+
+   Settling of the d = +1 hold at tt with rf and with rf shorted.
+
+.. figure:: loop_gain.png
+
+   Differential hold-loop gain and phase at d = 0 at each corner.
+
+.. figure:: noise_density.png
+
+   Differential output noise density in hold at 85 C, from .noise.
+
+.. figure:: ramp_transfer.png
+
+   Residue against input over a full-scale ramp of 100 conversions.
+
+.. figure:: core_layout.png
+
+   The drawn core, sahra_core.
+
+6. Model
+--------
+
+The hold is modelled in Python (sahra/model.py) by the nodal equations
+of the half circuit. Its nine nodes are the Cs and Cf bottom plates, the
+summing node, the middle of rf, the feedback switch's node, the output,
+the next stage's two plates and the OTA's folding node. Their
+conductance and capacitance matrices come from AC runs of the extracted
+core with the stage's switches and the next stage's load, held at each
+hold's own levels, so every on-resistance, rf, Cs, Cf, parasitic and gm
+is taken at its own level and corner. The input pair is the only
+nonlinear element, set by the OTA's large-signal transfer measured on
+the same netlist, so each hold is slew-limited and then settles with
+two poles and the rf zero (Thermal Noise Effects Caused by Settling Time
+Optimization in Switched-Capacitor Circuits, sections 2.1 and 2.2). Each
+hold starts from the opposite residue on the next stage's capacitors,
+and the DAC and next-stage switches close at the times of a block
+simulation of the clock generator, comparators and logic. The noise adds
+the sampled kT/C to the hold noise of the OTA, the switches and rf
+(sections 3.1 to 3.4), and the SNDR converts a 1 MHz sine of 0.45 V with
+coherent sampling, the static gain and offset of each code, the 40 ns
+settling error and that noise, through ideal comparators and an ideal
+back end.
+
+The model bench runs those block simulations and the whole stage for the
+settle bench's eight holds, with rf and with rf shorted, at each corner.
+The table below gives its figures from CI run C.
+model_agreement is the largest difference of the settling error 40 ns
+into hold, model_track the worst difference 15 and 25 ns into hold as a
+share of the allowance (10 is 10% of the transistors' error or 0.3 mV,
+whichever is larger), and model_doublet the rf zero's distance from the
+nearest pole at the worst code.
+
+===========================  ========  ========  ========  ========
+Figure                       tt        ss_hot    ss_cold   ff_cold
+===========================  ========  ========  ========  ========
+model_agreement (mV)         0.0080    0.0353    0.0058    0.0074
+model_track (10 most)        4.6       18.7      12.0      2.5
+model_doublet, d = +1 (%)    1.2       1.4       15.6      0.9
+model_doublet, d = 0 (%)     0.6       1.2       1.1       2.4
+model_doublet, d = -1 (%)    1.2       1.4       15.6      0.9
+sndr_model (dB)              59.6      59.5      60.1      59.9
+gm (mS)                      1.67      1.47      1.89      2.00
+Slew current (uA)            127       129       124       123
+ron_s to vrefp, vcm (kOhm)   5.5, 5.5  7.9, 8.1  7.2, 8.0  3.6, 3.5
+ron_f (kOhm)                 2.76      4.04      3.97      1.77
+rf, replica and poly (kOhm)  3.61      5.01      4.91      2.51
+Feedback factor              0.451     0.457     0.456     0.444
+Poles at d = 0 (MHz)         44, 93    27, 57    28, 47    77, 240
+rf zero at d = 0 (MHz)       44.6      27.7      27.9      75.5
+Hold noise (uVrms)           342       359       282       313
+===========================  ========  ========  ========  ========
+
+The model misses model_track at ss_hot and ss_cold. Its worst items are
+the d = +1 and -1 holds just past a threshold, with rf, 15 ns into the
+hold, where it differs from the transistors by 0.36 to 0.56 mV against an
+allowance of 0.3 mV. The model's hold noise is taken at each corner's own
+temperature, so it is lower than the noise row, which is judged at 85 C
+from .noise and includes the next stage's sampling switch.
+
+7. Logic
+--------
+
+The DAC select decode and the code register are written in
+SystemVerilog (rtl/sahra_logic.sv) and from kit standard cells
+(spice/logic.sp), which the stage uses. The logic bench proves the two
+equivalent with Yosys, runs a self-checking testbench in Icarus over
+every input combination and the sequences of the timing table, with a
+check that no two selects are ever on together, and a reset test that
+fails on any unknown output. The stock OpenROAD flow places and routes
+the SystemVerilog on sky130hd with the kit's slow (ss, 100 C, 1.60 V) and
+fast (ff, -40 C, 1.95 V) Liberty and a 5% derate. Its figures from
+CI run C are given below.
+
+=================================  ======================
+Figure                             Result
+=================================  ======================
+Equivalence of the two netlists    proved
+Testbench checks, failures         552384, 0
+Reset test checks, unknowns        89152, 0
+logic_bench (failures)             0
+Setup slack, slow and fast (ns)    0.117, 0.302
+Hold slack, slow and fast (ns)     47.5, 48.3
+Route violations                   0
+Die area, standard cells (um2)     3600, 280
+=================================  ======================
+
+8. Caveats
+----------
+
+Noise is an estimate. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the output noise is integrated from
+a .noise analysis of the hold phase and added to the sampled kT/C. It is
+read on the next stage's capacitors, so the next stage's own sampling
+switch is counted.
+
+Power includes the stage's clock drivers and comparators and the next
+stage's clock generator, which the benches use as the load.
+
+Every figure of the stage comes from the whole stage with sahra_core
+extracted from its layout (capacitance only) and the bias, comparators,
+clock generators, logic and stage-level switches from their schematics
+with estimated wire loads.
+
+The logic's timing comes from the kit's Liberty at 1.60 V and 100 C
+(slow) and 1.95 V and -40 C (fast). No Liberty of the kit sits at the
+specification's 1.71 V, and the slow one bounds it by its lower supply.
+
+These items stay open, each on the pending list with its attempts:
+model_track at ss_hot and ss_cold, and the stretch row settling_30ns at
+ss_cold. The planted fault of rf sized by the textbook formula is not
+caught by the settling row, because even with that rf the stage settles
+within 0.1% in 40 ns at every corner (0.082% at ss_hot). The same fault
+fails the speedup row (0.93 at tt) and moves model_doublet to 66 to 73%
+at tt, ss_hot and ss_cold, but the model bench's network deck hung at
+ff_cold on that design, so the model is not yet a fault entry.
