@@ -81,10 +81,12 @@ the whole `signoff run` of both configurations that `.ci/run` made in a
 clean clone on 25 December 2026 at commit b1f4776 (CI run C, 8 cores;
 the sign-off of the rows took 2094 s). Its faults phase was stopped
 after 45 minutes, when the planted rf fault's model run hung at ff_cold
-(signoff/pending), so the faults without that entry and the core's own
-configuration were then run alone in the same clone (`signoff run
-signoff/sahra.toml --only faults`, `signoff run
-signoff/sahra_core.toml`). Mismatch rows run 8 fixed seeds. Noise is an estimate
+(signoff/pending). The core's own configuration was then run alone in
+the same clone (`signoff run signoff/sahra_core.toml`, SIGNOFF PASS), and
+so were the faults without that entry (`signoff run signoff/sahra.toml
+--only faults`). Each fault's own run failed its row as listed below,
+but that command's clean baseline, a whole run of the rows, was stopped
+unfinished for lack of time, so its faults verdict was not read. Mismatch rows run 8 fixed seeds. Noise is an estimate
 from .noise in hold plus the sampled kT/C, because ngspice has no
 periodic noise analysis, and it is read on the next stage's capacitors,
 so that stage's own sampling switch is counted. The datasheet
