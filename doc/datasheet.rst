@@ -216,7 +216,11 @@ back end.
 
 The model bench runs those block simulations and the whole stage for the
 settle bench's eight holds, with rf and with rf shorted, at each corner.
-The table below gives its figures from CI run C.
+The table below gives its figures. The four model rows come from CI run C.
+The parameter rows come from the model bench logs of the run before it, at
+commit 689d8d1, whose circuit and model are the same and whose four model
+rows agree with CI run C's figure for figure. CI run C's own logs of those
+parameters were overwritten before they were read.
 model_agreement is the largest difference of the settling error 40 ns
 into hold, model_track the worst difference 15 and 25 ns into hold as a
 share of the allowance (10 is 10% of the transistors' error or 0.3 mV,
