@@ -13,8 +13,9 @@ SAHRA gain bench
 .include supplies.sp
 .include fixture.sp
 
-* transient only, so the faster KLU solver serves
-.options klu
+* transient only, so the faster KLU solver serves, with the settle
+* bench's tighter truncation-error tolerance
+.options klu trtol=0.5
 
 * ---------------------------------------------------------------------
 *  Clocks: two warm-up conversions, then six 200 ns holds
@@ -42,10 +43,11 @@ vinm_s vinm_s 0 pwl(0 0.9 205n 0.9 205.5n 0.875 455n 0.875 455.5n 0.925 705n 0.9
 .control
 set num_threads=1
 save v(dhi) v(dlo) v(half) v(xnext.p1e) v(xnext.bp) v(xnext.tp) v(xnext.bm) v(xnext.tm)
-* A 0.1 ns step limit: ngspice runs of this deck at tt read the three
-* slopes as -0.095/-0.128/-0.128 % with it and -0.105/-0.133/-0.133 % with
-* 25 ps, well inside the 0.3 % limit's margin, at a third of the time.
-tran 0.1n 1705n 0 0.1n
+* A 0.5 ns step limit with the tighter tolerance: ngspice runs of this
+* deck at ss_cold read the three slopes within 0.0016 % of a run with a
+* 25 ps limit, where the former 0.1 ns limit read them within 0.012 %, in
+* 60 % of its time.
+tran 0.1n 1705n 0 0.5n
 
 * ---------------------------------------------------------------------
 *  Captured residue and decision of each point

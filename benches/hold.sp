@@ -61,12 +61,12 @@ xsfm2 vinm cfbm p1 p1b vdd vss sahra_tg
 xsfm3 vinm cfbm p1 p1b vdd vss sahra_tg
 xsfm4 vinm cfbm p1 p1b vdd vss sahra_tg
 
-xdpp csbp vrefp selp selpb csbp vrefp sahra_tgb
+xdpp csbp vrefp selp selpb csbp vrefp sahra_tgbp
 xdpz csbp vcm   selz selzb vcm  vcm   sahra_tgb
-xdpn csbp vrefn seln selnb vrefn csbp sahra_tgb
-xdmp csbm vrefn selp selpb vrefn csbm sahra_tgb
+xdpn csbp vrefn seln selnb vrefn csbp sahra_tgbn
+xdmp csbm vrefn selp selpb vrefn csbm sahra_tgbn
 xdmz csbm vcm   selz selzb vcm  vcm   sahra_tgb
-xdmn csbm vrefp seln selnb csbm vrefp sahra_tgb
+xdmn csbm vrefp seln selnb csbm vrefp sahra_tgbp
 
 xnext voutp voutm vcm clkn vdd vss bench_next
 

@@ -8,7 +8,9 @@ SAHRA noise bench
 * which is what that stage samples, so its own switch noise is counted
 * too. The sweep runs far past the loop bandwidth. The DC paths carry the
 * summing-node charge of a transient hold, so the operating point keeps
-* the charge that the top-plate switches release at p1e fall.
+* the charge that the top-plate switches release at p1e fall. The sampled
+* term needs beta and Cf of the circuit that runs, which the deck reads
+* in hold at its own corner and writes for the post-processing.
 
 .include core_cells.sp
 .include supplies.sp
@@ -16,6 +18,10 @@ SAHRA noise bench
 
 * differential voltage across the next stage's capacitors
 bcap ncap 0 v = v(xnext.bp) - v(xnext.tp) - v(xnext.bm) + v(xnext.tm)
+
+* test current into the summing nodes, AC zero until the read
+itestp 0 xcore.sump dc 0 ac 0
+itestm 0 xcore.summ dc 0 ac 0
 
 .control
 set num_threads=1
@@ -68,12 +74,45 @@ echo "op_summing_cm_mv = $&op_sum"
 echo "op_output_dm_mv = $&op_dm"
 
 * ---------------------------------------------------------------------
+*  Summing-node capacitance in hold
+* ---------------------------------------------------------------------
+* The sampled charge sits on the whole summing-node capacitance, Cf/beta,
+* and the hold moves it to the output through Cf, so both are read in
+* hold at 1 MHz with 0.5 A into each side, opposite in sign. A current
+* into the OTA output node gives beta = v(sum)/v(out). The series source
+* stays at zero, so the OTA output and the wiring coupled to it move with
+* the output. A current into the summing node then gives Cf from the
+* charge balance there, i = jw Cf (v(sum)/beta - v(out)), at any loop
+* gain. A read in the sampling state would also count the bottom-plate
+* wiring, which the sampled charge does not see.
+alter iprbp acmag = 0.5
+alter iprbm acmag = -0.5
+ac lin 1 1meg 1meg
+let drive_sum = v(xcore.sump) - v(xcore.summ)
+let drive_out = v(voutp) - v(voutm)
+set drive_run = $curplot
+alter iprbp acmag = 0
+alter iprbm acmag = 0
+
+alter itestp acmag = 0.5
+alter itestm acmag = -0.5
+ac lin 1 1meg 1meg
+let drive_sum = {$drive_run}.drive_sum
+let drive_out = {$drive_run}.drive_out
+let test_sum = v(xcore.sump) - v(xcore.summ)
+let test_out = v(voutp) - v(voutm)
+wrdata noise_capacitance.dat drive_sum drive_out test_sum test_out
+alter itestp acmag = 0
+alter itestm acmag = 0
+
+* ---------------------------------------------------------------------
 *  Output noise density in hold
 * ---------------------------------------------------------------------
 alter vinp_s acmag = 1
 save all
 noise v(ncap) vinp_s dec 30 1k 100g
-setplot noise1
+* the spectrum is the plot before the integrated noise
+setplot previous
 wrdata noise.dat onoise_spectrum
 .endc
 .end

@@ -23,10 +23,12 @@ vinm_s vinm_s 0 pwl(0 1.125 250n 1.125 10150n 0.675 10300n 0.675)
 .control
 set num_threads=1
 save v(half) v(xnext.p1e) v(xnext.bp) v(xnext.tp) v(xnext.bm) v(xnext.tm) v(vinp) v(vinm)
-* A 0.5 ns step limit: ngspice runs of this deck at tt read the largest
-* residue as 0.39951 V with it and 0.39946 V with 0.1 ns, in about a quarter of
-* the time.
-tran 0.5n 10210n 0 0.5n
+* A 1 ns step limit: ngspice runs of this deck at tt and ss_cold read the
+* largest residue within 0.03 mV of the former 0.5 ns limit and every
+* residue of the listing within 0.13 mV, with a third fewer time points at tt.
+* The tighter truncation-error tolerance of the settle bench more than
+* doubled this deck's time and is not used.
+tran 0.5n 10210n 0 1n
 let vres = v(xnext.bp) - v(xnext.tp) - v(xnext.bm) + v(xnext.tm)
 let vin = v(vinp) - v(vinm)
 let worst = 0

@@ -11,16 +11,22 @@ SAHRA settle bench
 * KLU took a fifth less CPU time than the default solver on this deck at
 * tt and gave the same figures at ss_cold. Decks with a noise analysis
 * keep the default, which KLU breaks.
-.options klu
+* The truncation-error tolerance is tightened from 7 to 0.5, so the step
+* follows the first nanoseconds of each hold closely and the step limit
+* only paces the quiet tails.
+.options klu trtol=0.5
 
 .control
 set num_threads=1
 save v(xdut.p2) v(clk) v(voutp) v(voutm) v(dhi) v(dlo) v(half)
 + v(xdut.selp) v(xdut.selz) v(xdut.seln)
-* A 0.1 ns step limit: ngspice runs of this deck at ss_cold read the worst
-* error at 40 ns as 0.0252 % with it and 0.0238 % with 50 ps, and every
-* settling time within 0.2 ns, in about 60 % of the time.
-tran 20p 5005n 0 100p
+* A 0.5 ns step limit with the tighter tolerance: ngspice runs of this
+* deck at ss_cold read every error at 40 ns within 0.0002 % and every
+* settling time within 0.04 ns of a run with a 50 ps limit and the default
+* tolerance, as close as the former 0.1 ns limit, in 43 % of its time. A
+* 1 ns limit with a tolerance of 1 moved errors by up to 0.0011 % and
+* settling times by 0.14 ns.
+tran 20p 5005n 0 0.5n
 let vout = v(voutp) - v(voutm)
 * The hold marker ends at clk fall, so the final window closes before
 * the next stage samples and kicks the outputs.

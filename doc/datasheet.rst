@@ -30,10 +30,13 @@ stays dominant:
 
 rf is a replica of the feedback switch, driven by p2, in series with a
 res_high_po strip, so that it tracks the switches over process,
-temperature and code. Every DAC switch, feedback switch and replica is a
-whole number of one transmission-gate unit whose bodies sit on a channel
-terminal, which keeps its on-resistance within 14% over the reference
-levels at every corner.
+temperature and code. The vcm DAC switch, the feedback switches and the
+replica are whole numbers of one transmission-gate unit whose bodies sit
+on a channel terminal, which keeps its on-resistance within 14% over the
+reference levels at every corner. The vrefp and vrefn DAC switches are
+units of their own, which conduct at their reference as that unit does at
+the middle of their code's output range, so the zero follows the pole at
+every code.
 
 The blocks are connected as drawn below.
 
@@ -215,7 +218,10 @@ settling error and that noise, through ideal comparators and an ideal
 back end.
 
 The model bench runs those block simulations and the whole stage for the
-settle bench's eight holds, with rf and with rf shorted, at each corner.
+settle bench's eight holds, each held 150 ns, with rf and with rf
+shorted, at each corner. The doublet bench runs the network simulation
+alone and gives model_doublet. Every model deck fails a point whose
+operating point does not converge, at once and with its name.
 The table below gives its figures. The four model rows come from CI run C.
 The parameter rows come from the model bench logs of the run before it, at
 commit 689d8d1, whose circuit and model are the same and whose four model
@@ -286,9 +292,11 @@ Die area, standard cells (um2)     3600, 280
 
 Noise is an estimate. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the output noise is integrated from
-a .noise analysis of the hold phase and added to the sampled kT/C. It is
-read on the next stage's capacitors, so the next stage's own sampling
-switch is counted.
+a .noise analysis of the hold phase and added to the sampled kT/C. The
+sampled term is kT / (beta Cf) a side, with the feedback factor and Cf
+read by the noise bench in hold at its own corner, so the summing node's
+own capacitance is counted. The hold noise is read on the next stage's
+capacitors, so the next stage's own sampling switch is counted.
 
 Power includes the stage's clock drivers and comparators and the next
 stage's clock generator, which the benches use as the load.

@@ -802,3 +802,256 @@ configuration and is listed in signoff/pending. The deck must fail such
 a point at once before the entry comes back. The fault is still judged
 by settling (a listed miss, 0.082% at ss_hot) and by speedup (0.93 at
 tt).
+
+32. Sampled noise from the circuit's own capacitance
+----------------------------------------------------
+
+The noise row added kT/C for 0.5 pF Cs and Cf at every corner and left
+out the summing node's own capacitance, so its sampled term read
+198.9 uVrms everywhere. The charge sampled on a summing node has the
+variance kT (Cs + Cf + Cp), and the hold puts it on Cf, so the term is
+kT / (beta Cf) per side. The noise bench now reads both in hold at its own
+corner from the circuit it runs. A current into the OTA output gives beta
+as v(sum)/v(out), and a current into the summing node then gives Cf from
+the charge balance at that node, whatever the loop gain. Neither read
+counts the bottom-plate wiring, which an admittance read in the sampling
+state would add. The post-processing fails a read that is missing or
+garbled, or that puts beta outside 0.2 to 0.6 or Cf outside 0.3 to
+0.7 pF. A test runs the bench's own read on a network of kit MIM units
+with a known 150 fF on each summing node and holds beta and Cf to 1%,
+where leaving out the parasitic would be 17% off.
+
+On the design of CI run C the bench read beta 0.443, 0.449 and 0.455 and
+Cf 449, 514 and 585 fF at ff_cold, tt and ss_cold (85 C), so the sampled
+term became 223.1, 206.9 and 192.8 uVrms and the totals 449.4, 424.1 and
+395.9 uVrms (``signoff sim signoff/sahra.toml noise --corner C``). The
+row was met at ff_cold by 0.6 uV, and note 33 gives the margin.
+
+33. Noise margin in the OTA's sources and sinks
+-----------------------------------------------
+
+With the sampled term read at its own corner (note 32), the noise row read
+449.4 uVrms at ff_cold, against 450. A copy of the noise bench that asks
+ngspice for each device's share of the output noise (``noise ... 1``,
+integrated per device) on the schematic core at ff_cold and 85 C put the
+hold noise (381.0 uVrms) in these devices, as shares of its power: the
+NMOS sinks 29.9% (the part on vbn 16.3%, the CMFB control part 13.6%), the
+input pair 20.9%, the PMOS sources 16.8%, the vcm DAC switch 13.2%, the
+feedback switches and rf replicas 13.3%, the cascodes 3.4% and the next
+stage 2.5%. The OTA's noise factor came mostly from sinks and sources at
+gm/ID 13 and 9.3 beside a pair at 11.1. Each lever was tried on that bench
+before any layout (hold noise at ff_cold, 85 C, schematic core):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Change
+     - Hold noise
+   * - As landed
+     - 381.0 uV
+   * - Tail and sink unit at l = 2 (vbn lifted)
+     - 374.9 uV
+   * - and the control devices at l = 1.5
+     - 367.4 uV
+   * - and the sources at l = 3
+     - 364.5 uV
+   * - Unit at l = 4 and control devices at l = 3
+     - 347.7 uV
+   * - Whole sink on vcmfb at gm/ID near 6.6
+     - 351.8 uV
+   * - Whole sink on vcmfb at gm/ID 6.5 (l = 2), sources at gm/ID 8
+     - 349.0 uV
+
+A lower gm/ID on vbn also lifts the tail's Vdsat, which sat at 0.243 V under
+0.264 V of drain room with the unit at l = 4, so the tail keeps its unit and
+the sinks no longer share it. The whole sink of each side is now one device
+on the CMFB output (gm/ID 6.5 at ss_hot), and the bias replica's sink has
+its gate on vcmbias. The PMOS sources are 11 fingers of 34 um a side at
+gm/ID 8 (2.2 mS), and the bias copies of the source shrank with them. The
+sink's Vds is still set by xcnt (0.23 V at ss_cold), because a larger drop
+left the NMOS cascode 0.04 V from saturation at ss_hot with the output at
+0.65 V and cost 0.6 dB of full-scale loop gain there. On the schematic core
+the full-scale loop gain at ss_hot fell from 56.4 to 54.9 dB (``signoff
+sim signoff/sahra.toml loop --corner ss_hot --schematic``).
+
+The sink was first drawn as four 8.45 um fingers at l = 2 a side. Its gates
+then put about 0.8 pF on vcmfb against 90 fF of sense capacitance, and a
+copy of the start-up bench that held vcmfb at vdd until the clock started
+took 1.90 us at ff_cold on the extracted core and 2.10 us on the schematic
+core at ff_cold with 85 C and 1.71 V, against 1.30 us for the split sink
+(R32 of the review). The sink is now four single-finger units of 4.54 um at
+l = 1 a side, the same gm/ID with a quarter of the gate area, at 358.3
+uVrms of hold noise at ff_cold instead of 355.0.
+
+With the whole sink at gm/ID 6.5, an exact 1/13 replica sink left the
+output common mode 23 mV low at tt, so function_cm missed and the
+start-up bench never saw a correct common mode. The replica's source is
+drawn in 7.2 um fingers against the OTA's 34 um and carries about 5% more
+than 1/13 of xsrcp at tt (R33 of the review). The replica's sink is now 13%
+wider than 1/13 of xsnkp, and the function bench read 2.3 and 3.8 mV at tt
+and ff_cold, and 2.8 and 1.4 mV with 85 C and 1.71 V (extracted core,
+``--samples 0``).
+
+The sizing sheet carries the new targets, and the drawn core's sink row
+is one row of AABBBBAA fingers, mirrored about its centre, with a dummy on
+vss at each end. On the extracted core the noise bench then read 358.3
+uVrms of hold noise and 422.1 uVrms in total at ff_cold (beta 0.443, Cf
+449 fF) at 85 C. The figures of every corner are those of the last
+sign-off run.
+
+34. Reference DAC units sized for the middle of the output range
+-----------------------------------------------------------------
+
+At ss_cold the d = +1 and -1 holds just past a threshold reached 0.1% at
+32.1 and 31.9 ns, against 22 ns for every other hold, and read 0.146% at
+30 ns (settle bench at ss_cold on the design of note 33). In those holds
+the DAC switch is on at a reference while the feedback switch and the rf
+replica sit at the residue near mid-rail. sahra_tgb conducts 7.14, 8.03 and
+7.13 kOhm at 0.65, 0.9 and 1.15 V at ss_cold against 5.44 to 5.52 kOhm at
+tt (sizing sheet), so the Cf branch is about 0.9 kOhm too long there and the
+zero falls below the switch pole.
+
+The sheet's tables showed no flatter unit. Of the swept lvt fingers (n 0.42
+um at l = 0.15, 0.2 and 0.4, p 0.42, 1.4 and 2.0 um) in any of five width
+ratios, with the widths set for 5.45 kOhm at tt, every pair spread at least
+13% from 0.65 to 1.15 V at ss_cold, and the present unit spread least. The
+hump comes from both devices running near threshold at mid-rail at 1.71 V
+and -40 C, which no ratio of widths removes.
+
+The outputs of d = +1 holds span 0.775 to 1.15 V on the p side and those of
+d = -1 holds the mirror of that range, so a DAC unit that tracks sahra_tgb at
+the middle of its code's range halves the worst mismatch. The vrefp paths
+now use sahra_tgbp (n 0.68 um, p 1.25 um, l = 0.4), whose on-resistance at
+1.15 V follows sahra_tgb at 0.96 V within 1.4% at the four corners, and the
+vrefn paths use sahra_tgbn (n 0.44 um at l = 0.5, p 1.92 um), which follows
+it at 0.84 V within 2.4%. The vcm path keeps sahra_tgb, because d = 0 holds
+keep their outputs near mid-rail. The full-scale holds now carry the
+opposite mismatch of about 10% at ss_cold, and the edge holds a smaller
+one.
+
+A first cut of the two units (n 0.6 um for vrefp, n 0.42 um at l = 0.45 and
+p 1.89 um for vrefn) in the stage alone gave, on the settle bench at ss_cold,
+0.1% within 23.3 ns for every hold, 0.038% at 30 ns and 0.011% at 40 ns, and
+at tt, ss_hot and ff_cold 0.039% at 30 ns at most. Three sizings of the
+units were then run through the doublet and settle benches at ss_cold on the
+extracted core, each named by the output level that it follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 18 14 14 14
+
+   * - Level followed
+     - Doublet, full-scale holds
+     - Doublet, edge holds
+     - Full-scale 0.1%
+     - Edge 0.1%
+     - Error at 30 ns
+   * - 0.96 and 0.84 V (kept)
+     - 9.8%
+     - 2.8%
+     - 23.9 ns
+     - 20.5 ns
+     - 0.034%
+   * - 1.045 and 0.755 V
+     - 6.6%
+     - 6.6%
+     - 22.1 ns
+     - 27.4 ns
+     - 0.069%
+   * - 1.08 and 0.72 V
+     - 4.0%
+     - 8.7%
+     - 21.1 ns
+     - 29.5 ns
+     - 0.092%
+
+A zero below the pole leaves a slow tail, and one above it a fast
+overshoot, so the sizing that puts the full-scale holds' zero above their
+pole settles fastest, although its doublet figure is the largest, and it
+is kept. No sizing brings both kinds of hold within 5%, because the unit's
+on-resistance moves by 12% across the output range of one code at ss_cold. The speedup at tt fell from 1.96 to 1.84 (speedup_worst 1.92),
+because the vrefp unit sits 2% above sahra_tgb at 1.15 V at tt.
+
+35. Model decks that fail at once
+---------------------------------
+
+The model's three decks now switch off ngspice's transient operating
+point (``optran 1 1 1 0 1u 0``) and read ``$sim_status`` after every op,
+ac, noise and tran. A point that does not converge prints its deck and
+point and ends the run with ``quit 1``, and the model bench quotes that
+line and exits with 1. A copy of the network deck with a planted point
+that has no operating point (tests/cases/model_bad_point.patch, run by
+tests/test_model.py on the schematic cells at tt) stops at that point in
+about 7 s, where the former deck ran on through a failed transient
+operating point and was failed only by its error notes after 98 s.
+
+model_doublet now comes from a bench of its own, doublet (``python3 -m
+sahra.model --doublet``), which runs the network deck alone. On the design
+of CI run C it read 1.19% at tt and 2.37% at ff_cold, with the network
+records at tt identical to those of the former deck. In a copy with the
+textbook-rf patch it read 73.1% at tt, and at ff_cold it exited after 178 s
+with "network: ac failed on the DAC switch table at level -0.15, code z",
+so fault_rf_textbook_model is an entry again, aimed at the doublet bench.
+
+The model's stage deck now holds each judged hold for 150 ns instead of
+500 ns and reads its final value 146 ns into the hold. In the former deck's
+records at tt every hold's final value at 100 ns lay within 0.2 uV of its
+value at 500 ns. The stage deck's CPU time at tt fell from 409 s to 195 s
+and the model bench's from 679 s to 473 s, with model_agreement and
+model_track unchanged within 3 uV (``signoff sim signoff/sahra.toml model
+--corner tt``). The model's sampled noise term is kT / (beta Cf) with beta
+and Cf from its own network, as in the noise bench (note 32).
+
+36. CI time of the transistor benches
+-------------------------------------
+
+Most of the transistor benches spent their time at a fixed step limit. The
+settle and speedup decks stepped at 0.1 ns through holds whose tails are
+quiet, so a settle record held 51,000 time points. ngspice's
+truncation-error tolerance (trtol) is now 0.5 instead of 7 in the settle,
+speedup, function, gain, startup and power decks, and their step limit is
+0.5 ns. The step then stays at 10 to 40 ps through every edge and the
+first 8 ns of each hold, where the settling error is made, and opens to
+0.5 ns in the tails, so a settle record holds 15,600 points. The ramp deck,
+whose time goes to clock edges, keeps the default tolerance and steps at
+1 ns at most, because the tighter tolerance more than doubled its time.
+Each deck was compared on the design of CI run C at tt and ss_cold with its
+former setting, and against a finer step where a figure sits near its
+limit (``signoff sim`` of each bench, and ngspice runs of the same decks at
+each setting). The table below gives the largest change of each bench's
+figures and its CPU time at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 60 20
+
+   * - Bench
+     - Change of the figures
+     - CPU at tt
+   * - settle
+     - within 0.0002% and 0.04 ns of a 50 ps run at ss_cold, as before
+     - 209 to 75 s
+   * - speedup
+     - ratio 2.057 to 2.076 at tt, 0.006 at ss_cold
+     - 432 to 174 s
+   * - function
+     - within 0.004 mV, 0.003 mV and 3 ps of a 20 ps run at ff_cold
+     - 86 to 44 s
+   * - gain
+     - within 0.0016% of a 25 ps run at ss_cold (0.012% before)
+     - 80 to 51 s
+   * - startup
+     - same start-up time at tt, ss_cold and ff_cold at 85 C
+     - 171 to 121 s
+   * - power
+     - 0.4 uW
+     - 59 to 47 s
+   * - ramp
+     - largest residue within 0.03 mV
+     - 178 to 153 s
+
+The function bench's phase timings and output common mode now lie closer
+to the 20 ps run than the former 50 ps limit did (nonoverlap at ff_cold
+2.3 ps from it against 7.9 ps). .ci/run prints the wall time of each
+configuration's sign-off beside the total.

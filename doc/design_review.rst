@@ -78,9 +78,9 @@ faults in the table below.
      - High
      - Each select is p2 AND both comparators ready AND its code, p2 is
        the last gate input
-     - function, function_code and residue_range rows, all met. The
-       logic bench's check that no two selects are on at once is not
-       built yet and is listed.
+     - function, function_code and residue_range rows, all met, and
+       the logic bench, whose testbench checks that no two selects are
+       ever on at once (logic_bench, no failure).
    * - R8
      - p2 fell before the next stage sampled, and a plain 1 pF load hid
        the next stage's switch
@@ -385,3 +385,123 @@ fault, gave the findings below.
        capturing fall
      - logic_setup_slack and logic_hold_slack rows (recovery and removal
        checks). hold slack 47.5 ns with the window.
+
+7. Findings on the drawn stage, the model and the noise estimate
+----------------------------------------------------------------
+
+A reading of the landed stage with its drawn core, model, logic and flow,
+and of the next work orders against it, gave R24 to R30 below. The OTA
+change that R24 and R29 led to (Design Notes, note 33) and the reference
+DAC units of R27 (note 34) each changed the architecture and were each
+read by one reviewer who had no part in them, to break them. Those
+readings gave R32 to R36 and D1 on. Results name CI run D unless another
+run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Carried by, latest result
+   * - R24
+     - The noise estimate added kT/C for 0.5 pF at every corner and no
+       summing-node capacitance. With beta 0.444 and Cf 449 fF at
+       ff_cold the corrected total was 449 uVrms against 450
+     - High
+     - The noise bench reads beta and Cf in hold at its own corner, and
+       the post-processing adds kT / (beta Cf) a side. The OTA's sinks
+       and sources were resized for margin (note 33)
+     - noise row, @@noise
+   * - R25
+     - CI took 2576 s against its 30-minute aim, and nothing recorded it
+     - Medium
+     - Step control by truncation tolerance in seven benches, a shorter
+       model stage deck, the doublet on its own bench, and the wall time
+       of each configuration printed by .ci/run (notes 35 and 36)
+     - .ci/run, @@citime
+   * - R26
+     - A model deck whose operating point failed fell back to a
+       transient operating point and ran for over an hour at ff_cold
+     - High
+     - optran off in every model deck, each analysis's status checked,
+       a failed point ends the bench with its name
+     - tests/test_model.py with a planted bad point, stopped in about
+       7 s. fault_rf_textbook_model, @@faultmodel
+   * - R27
+     - The zero missed the switch pole by 15.6% on the d = +1 and -1
+       holds just past a threshold at ss_cold, which settled in 32 ns
+     - Medium
+     - Reference DAC units sized to conduct as sahra_tgb does at the
+       middle of their code's output range (note 34)
+     - settle and doublet benches, @@r27
+   * - R28
+     - Five fault entries on one core each, and the model fault alone
+       would have run about 53 minutes
+     - Medium
+     - model_doublet on a bench that runs only the network deck, which
+       the fault aims at
+     - faults phase of .ci/run, @@faults
+   * - R29
+     - The obvious noise levers cost as much as they win: a larger pair
+       current raises the switch terms, and lower gm/ID in the sources
+       and sinks costs headroom, with the tail on the sink unit
+     - Medium
+     - Levers sized by each device's share of the .noise (note 33). The
+       whole sink moved onto the CMFB at gm/ID 6.5, apart from the tail,
+       and the sources to gm/ID 8. Headroom checked at ss_hot and
+       ss_cold with the outputs at 0.65 and 1.15 V
+     - noise, gain_error and phase_margin rows, @@r29
+   * - R30
+     - The capacitance read first asked for had no workable form: the
+       extracted core's units cannot be read by name, and a sampling
+       admittance counts 70 fF of bottom-plate wiring
+     - Medium
+     - beta from a current into the OTA output and Cf from a current
+       into the summing node, both in hold, tested on kit MIM units
+       with a known 150 fF parasitic to 1%
+     - tests/test_noise.py, passed
+   * - R32
+     - The whole sink's gates, first four 8.45 um fingers at l = 2, put
+       0.8 pF on vcmfb. Started with vcmfb at vdd, the stage took 1.90 us
+       to a correct residue at ff_cold (extracted) and 2.10 us on the
+       schematic core at ff_cold with 85 C and 1.71 V
+     - Medium
+     - Sink of single-finger units of 4.54 um at l = 1, a quarter of the
+       gate area at the same gm/ID
+     - A copy of the start-up bench with vcmfb held at vdd until the
+       clock starts, run outside CI: 1.20 us at ff_cold, at ff_cold with
+       85 C and 1.71 V, and at ss_cold (extracted core)
+   * - R33
+     - The bias copies are drawn in narrower fingers than the OTA's
+       (the replica source in 7.2 um against 34 um) and carry 5.5% more
+       per um, which the sizing note laid on the replica's input device
+       and tail
+     - Low
+     - Note and comments corrected, the replica sink 13% wider than
+       1/13 of xsnkp to centre the output common mode
+     - function_cm, @@cm
+   * - R34
+     - The sink and cascode current is 118 to 129 uA over the corners
+       against a pair current of 138 to 147 uA, so the cascode current
+       is below the pair's, as it was before the change (117 to 128 uA)
+     - Low
+     - None in this change. More source current or less tail current
+       moves noise, headroom and settling together, so the case is on
+       the pending list with its figures
+     - signoff/pending, cascode_current
+   * - R35
+     - The sink keeps 42 to 85 mV over Vdsat, and the OTA's DC gain at
+       mid output is 65.2 dB at ss_hot, under the plan's 66 dB
+     - Low
+     - None. A larger sink drop leaves the NMOS cascode 0.04 V from
+       saturation at ss_hot with the output at 0.65 V. The gain rows
+       carry the case
+     - gain_error and gain_error_hot rows, @@gain
+   * - R36
+     - Stale text in the layout script (50 um fingers, control devices)
+     - Low
+     - Corrected
+     - Read again.

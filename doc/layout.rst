@@ -8,10 +8,10 @@ SAHRA Core Layout
 1. Floor plan
 -------------
 
-The core (sahra_core) is 131 um wide and 158 um tall and is drawn in three
+The core (sahra_core) is 131 um wide and 148 um tall and is drawn in three
 bands. The PMOS half of the folded-cascode OTA fills the top band in one
 n-well on vdd, the sources in one row on the left and the cascodes in a
-shorter row to their right. The NMOS tail, sinks and control devices are
+row to their right. The NMOS tail and sinks are
 stacked at the left of the bottom band and the NMOS cascodes sit to their
 right, all on the substrate, which is tapped to vss only. The middle band
 holds, from left to right, the OTA input pair, the capacitor array and the
@@ -30,7 +30,7 @@ the core.
     | vdd rail, vcasp track                                          |
     | n tap                         |                                |
     | PMOS sources xsrcp/xsrcm,     | PMOS cascodes xcasp/xcasm,     |
-    | 1 row of 22 fingers of 50 um, | 1 row of 6 fingers of 39 um,   |
+    | 1 row of 22 fingers of 34 um, | 1 row of 6 fingers of 39 um,   |
     | 3 islands between n-tap teeth | outputs above                  |
     | foldm and foldp tracks, n tap with the teeth                   |
     +---------+-------------------------+---------------------+---+--+
@@ -42,8 +42,8 @@ the core.
     | sump,   |                         | CMFB capacitors     | e |u |
     | summ    |  top plates on met4     |                     | s |t |
     +---------+-------------------------+---------------------+---+s-+
-    | vss tap over the control row                                   |
-    | control, sinks, tail x 2,  | NMOS cascodes xcanp/xcanm,        |
+    | vss tap over the sink row                                      |
+    | sinks, tail x 2,           | NMOS cascodes xcanp/xcanm,        |
     | vss tap under each row     | 1 row of 6 fingers of 9.1 um,     |
     |                            | outputs and vss tap below         |
     | vss rail, vcasn track  bottom-plate buses down to this edge    |
@@ -61,17 +61,18 @@ Each folding node is one met2 track under both PMOS rows, from its left
 column to the last cascode source, and that column down to the input
 pair. The PMOS cascodes' outputs leave on met2 tracks above their row and
 the NMOS cascodes' below theirs, and both pairs reach the met4 output lines
-on the right edge. Two met3 columns between the stacked NMOS rows and the
-NMOS cascodes join the sink row's tracks to the control row's, and the
-NMOS cascodes' sources strap up to the control row's tracks. vcasp leaves the
-cascode gates up the opening between the PMOS rows and reaches its column
+on the right edge. The sink row's two tracks run on to the NMOS cascodes,
+whose sources strap up to them. vcasp leaves the cascode gates up the
+opening between the PMOS rows and reaches its column
 over the upper n tap, and vcasn runs down beside the NMOS cascodes and
 along the vss rail to its column.
 
-With 50 um fingers the n taps above and below the sources alone would leave
+With 34 um fingers the n taps above and below the sources alone would leave
 p diffusion more than 15 um from a tap, which Magic's LU.3 rule forbids, so
 n-tap teeth rise from the lower tap strip between the three source islands
-and at both ends of each PMOS row. The top band starts high enough for its
+and at both ends of each PMOS row. The cascodes stand 5 um taller than the
+sources, so the tap strip over the sources reaches the vdd rail by three
+met1 risers instead of a line across the cascodes. The top band starts high enough for its
 n-well to keep 4.5 um from the deep n-well of the switch islands (nwell.7).
 
 The summing nodes run on met4 in the array. Beside each side of the array
@@ -117,7 +118,7 @@ half to each.
 |                             | 11.1 um per device (A is xinp, gate summ), a |
 |                             | dummy abutting each island end               |
 +-----------------------------+----------------------------------------------+
-| PMOS sources                | one row of 11 p and 11 m fingers of 50 um in |
+| PMOS sources                | one row of 11 p and 11 m fingers of 34 um in |
 |                             | three islands, AABBAABB, ABBAAB and BBAABBAA |
 |                             | (A is xsrcp), the pairs sharing a drain, an  |
 |                             | n-tap tooth between islands, a dummy at each |
@@ -131,10 +132,11 @@ half to each.
 |                             | across every opening, a dummy island at each |
 |                             | end on vdd or vss                            |
 +-----------------------------+----------------------------------------------+
-| Sinks and control devices   | one row each, p and m in pairs that share a  |
-|                             | drain (A BB AA ... BB AA B), a dummy at each |
-|                             | end, the order of the two sink tracks        |
-|                             | flipped from one row to the other            |
+| Sinks                       | one row of four p and four m fingers of      |
+|                             | 8.45 um, AABBBBAA (A is xsnkp), the pairs    |
+|                             | sharing a drain and mirrored about the row's |
+|                             | centre, sources and a dummy on vss at each   |
+|                             | end                                          |
 +-----------------------------+----------------------------------------------+
 | Tail                        | two rows of 28 fingers, a dummy at each end  |
 |                             | on vss                                       |
@@ -204,7 +206,7 @@ listed below.
 +-------------------------------+-------+--------+-------------------------------+
 | vss                           | met1  | bottom | ground rail                   |
 +-------------------------------+-------+--------+-------------------------------+
-| vbn, vcasn                    | met3  | bottom | tail, sink and cascode bias,  |
+| vbn, vcasn                    | met3  | bottom | tail and NMOS cascode bias,   |
 |                               |       |        | left columns                  |
 +-------------------------------+-------+--------+-------------------------------+
 | csbp, cfbp, csbm, cfbm        | met2  | bottom | capacitor bottom plates       |

@@ -13,11 +13,10 @@ import gdstk
 # ---------------------------------------------------------------------
 SIZE = {
     "pair":  (11.1,  0.5,   2),     # xinp, xinm
-    "src":   (50.0,  2.0,   11),    # xsrcp, xsrcm
+    "src":   (34.0,  2.0,   11),    # xsrcp, xsrcm
     "cas":   (39.0,  0.5,   3),     # xcasp, xcasm
     "tail":  (3.2,   1.0,   56),    # xtail
-    "sink":  (3.2,   1.0,   13),    # xsnkp, xsnkm
-    "ctl":   (1.5,   0.75,  13),    # xctlp, xctlm
+    "sink":  (4.54,  1.0,   4),     # xsnkp, xsnkm
     "casn":  (9.1,   0.75,  3),     # xcanp, xcanm
     "tg_n":  (0.42,  0.2,   1),     # sahra_tg
     "tg_p":  (2.0,   0.35,  1),
@@ -249,10 +248,13 @@ def res(x, y, w, l):
 #  Finger patterns
 # ---------------------------------------------------------------------
 def pair_owners(count):
-    """Owners of 2 count fingers, A and B in drain-sharing pairs."""
+    """Owners of 2 count fingers, A and B in drain-sharing pairs. An even
+    count is mirrored about the centre, so its ends are sources."""
     if count % 2:
         return "A" + "BBAA" * ((count - 1) // 2) + "B"
-    return "AABB" * (count // 2)
+    assert count % 4 == 0, "an even count mirrors whole AABB groups"
+    half = "AABB" * (count // 4)
+    return half + half[::-1]
 
 
 def finger_nets(owners, source, drain):
@@ -470,7 +472,7 @@ def input_pair(y):
 #  Top band: PMOS sources and cascodes in one n-well on vdd
 # ---------------------------------------------------------------------
 # The source fingers are split into three islands with an n-tap tooth
-# between them and at both ends of each PMOS row, because with 50 um fingers
+# between them and at both ends of each PMOS row, because with 34 um fingers
 # the taps above and below alone leave p diffusion over 15 um from a tap
 # (LU.3).
 # The island order puts the p and m centroids a tenth of a finger pitch
@@ -528,7 +530,7 @@ def top_band(y0):
     x1 = teeth[-1] + TOOTH
     taps = [tap(ROW_X, y0, x1, y0 + 0.45, "n"), tap(src["x0"], nt, src["x1"], nt + 0.45, "n")]
     for tx in teeth:
-        top_y = cas["y1"] if tx > src["x1"] else src["y1"]
+        top_y = cas["y1"] if tx > cas["x0"] else src["y1"]
         tap(tx, y0, tx + TOOTH, top_y, "n", cut_y0=y0 + 0.6)
 
     # vcasp up the opening between the rows, then left over the top tap
@@ -537,17 +539,21 @@ def top_band(y0):
     hline("met2", vy, COL["vcasp"] - 0.2, vx + 0.2)
     column("vcasp", vy)
 
-    box("nwell", ROW_X - 1.4, y0 - 0.5, x1 + 0.6, nt + 0.95)
+    box("nwell", ROW_X - 1.4, y0 - 0.5, x1 + 0.6, max(nt + 0.95, cas["y1"] + 0.5))
+    # The cascodes stand taller than the sources, so the strip over the
+    # sources reaches the vdd rail straight up, not across the cascodes.
     vdd_x = x1 + 1.5
-    for t in taps:
-        hline("met1", (t[1] + t[3]) / 2, t[2] - 0.2, vdd_x + 0.2, 0.45)
-        pad(vdd_x, (t[1] + t[3]) / 2, "met1", "met3")
+    bottom_tap = taps[0]
+    hline("met1", (bottom_tap[1] + bottom_tap[3]) / 2, bottom_tap[2] - 0.2, vdd_x + 0.2, 0.45)
+    pad(vdd_x, (bottom_tap[1] + bottom_tap[3]) / 2, "met1", "met3")
+    risers = [src["x0"] + 2.0, (src["x0"] + src["x1"]) / 2, src["x1"] - 2.0]
     return {"out_y": out_y, "out_x0": {n: stripe_span(cas, n)[0] for n in out_y},
-            "vdd_x": vdd_x, "top": taps[-1][3], "vdd_lo": (taps[0][1] + taps[0][3]) / 2}
+            "vdd_x": vdd_x, "top": max(taps[-1][3], out_y["oam"] + 0.5),
+            "vdd_lo": (bottom_tap[1] + bottom_tap[3]) / 2, "risers": (risers, nt)}
 
 
 # ---------------------------------------------------------------------
-#  Bottom band: NMOS tail, sinks, control devices and cascodes
+#  Bottom band: NMOS tail, sinks and cascodes
 # ---------------------------------------------------------------------
 def nmos_row(y, size, nets, land, tracks):
     """NMOS row over a vss tap strip at y: sources down to the tap, drains
@@ -588,45 +594,33 @@ def bottom_band():
         tail_rows.append(track_y["tail"])
         y = track_y["tail"] + 0.9
 
-    # sinks and control devices, p and m pairs; the track order flips from
-    # row to row to balance the wiring of the two sink nodes
-    sink_tracks = []
-    for size, gate_net, land_side, order in (("sink", "vbn", "left", ["sinkm", "sinkp"]),
-                                             ("ctl", "vcmfb", "right", ["sinkp", "sinkm"])):
-        _, _, count = SIZE[size]
-        nets = with_dummies(finger_nets(pair_owners(count), "vss",
-                                        {"A": "sinkp", "B": "sinkm"}))
-        row, land, track_y = nmos_row(y, size, nets, land_side, order)
-        tap(row["x0"], y, row["x1"], y + 0.45, "p")
-        finish(row, track_y)
-        sink_tracks.append((row, track_y))
-        rows.append((row, land, "vbn" if gate_net == "vbn" else None, y))
-        if gate_net == "vcmfb":
-            out["vcmfb_land"] = land
-        y = max(track_y.values()) + 0.3
+    # sinks, p and m fingers interleaved, gates on the CMFB output
+    _, _, count = SIZE["sink"]
+    nets = with_dummies(finger_nets(pair_owners(count), "vss", {"A": "sinkp", "B": "sinkm"}))
+    sink_row, land, sink_tracks = nmos_row(y, "sink", nets, "right", ["sinkp", "sinkm"])
+    tap(sink_row["x0"], y, sink_row["x1"], y + 0.45, "p")
+    finish(sink_row, sink_tracks)
+    rows.append((sink_row, land, None, y))
+    out["vcmfb_land"] = land
 
-    # vss tap over the control row's tracks
-    ctl_row, ctl_tracks = sink_tracks[1]
-    _, sink_y = sink_tracks[0]
-    rail = max(ctl_tracks.values()) + 1.2
-    tap(ctl_row["x0"], rail - 0.225, ctl_row["x1"], rail + 0.225, "p")
-    hline("met1", rail, VSS_X - 0.2, ctl_row["x0"], 0.45)
+    # vss tap over the sink row's tracks
+    rail = max(sink_tracks.values()) + 1.2
+    tap(sink_row["x0"], rail - 0.225, sink_row["x1"], rail + 0.225, "p")
+    hline("met1", rail, VSS_X - 0.2, sink_row["x0"], 0.45)
 
-    # NMOS cascodes right of the sink joins, top aligned with the control
-    # row, sources up to its tracks and drains down to the output tracks
-    join = {net: max(r[0]["x1"] for r in rows) + 1.8 + 0.9 * i
-            for i, net in enumerate(("sinkp", "sinkm"))}
+    # NMOS cascodes right of the rows, top aligned with the sink row,
+    # sources up to its tracks and drains down to the output tracks
     w, l, count = SIZE["casn"]
     islands = pair_islands(count, {"p": "sinkp", "m": "sinkm"}, {"p": "oap", "m": "oam"}, "vss")
-    yn = ctl_row["y1"] - w
-    row = mos_row(join["sinkm"] + 2.0, yn, w, l, islands, "n")
+    yn = sink_row["y1"] - w
+    row = mos_row(max(r[0]["x1"] for r in rows) + 4.7, yn, w, l, islands, "n")
     last = len(row["gates"]) - 1
     dummy_tie(row, 0, 0)
     dummy_tie(row, last, len(row["stripes"]) - 1)
     land = gate_bar(row, list(range(1, last)), "top", "left")
     out_y = {"oap": yn - 1.7, "oam": yn - 0.9}
     tap_y = yn - 3.0
-    ends = {n: (t, True) for n, t in {**out_y, **ctl_tracks}.items()}
+    ends = {n: (t, True) for n, t in {**out_y, **sink_tracks}.items()}
     straps(row, {**ends, "vss": (tap_y + 0.225, False)})
     tap(row["x0"], tap_y, row["x1"], tap_y + 0.45, "p")
     box("met1", row["x1"] - 0.45, RAIL_LO, row["x1"], tap_y + 0.45)
@@ -641,13 +635,9 @@ def bottom_band():
     hline("met2", VCASN_Y, COL["vcasn"] - 0.2, vx + 0.2)
     column("vcasn", VCASN_Y)
 
-    # sink tracks joined on the right, control tracks on to the cascodes
-    for net, x in join.items():
-        vline("met3", x, sink_y[net] - 0.2, ctl_tracks[net] + 0.2)
-        for ty in (sink_y[net], ctl_tracks[net]):
-            pad(x, ty, "met2", "met3")
-        hline("met2", sink_y[net], ROW_X, x + 0.2)
-        hline("met2", ctl_tracks[net], ROW_X, stripe_span(row, net)[1])
+    # sink tracks on to the cascodes
+    for net, ty in sink_tracks.items():
+        hline("met2", ty, ROW_X, stripe_span(row, net)[1])
 
     # gate landings to the bias columns, vss taps to the left spine
     for row, land, net, tap_y in rows:
@@ -958,6 +948,9 @@ def main(path):
     text("met1", "vdd", 0.5, rail_hi - 0.3)
     box("met1", VSS_X - 0.2, rail_lo, VSS_X + 0.2, pair_top + 0.225)
     vline("met3", top["vdd_x"], top["vdd_lo"] - 0.25, rail_hi)
+    risers, riser_y = top["risers"]
+    for x in risers:
+        box("met1", x - 0.3, riser_y, x + 0.3, rail_hi)
     pad(top["vdd_x"], rail_hi - 0.3, "met1", "met3")
     reach = sw["reach"]
     for net, x in sw["spine"].items():

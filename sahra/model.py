@@ -6,6 +6,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass, field
@@ -16,7 +17,7 @@ from scipy.integrate import solve_ivp
 from scipy.interpolate import PchipInterpolator
 from scipy.linalg import eig
 
-from sahra.noise import BOLTZMANN, ZERO_C, sampled_ktc
+from sahra.noise import BOLTZMANN, ZERO_C, summing_ktc
 from sahra.settling import GUARD, WINDOW, RecordError, crossings, read_wrdata, window_mean
 
 VREF       = 0.5
@@ -24,11 +25,11 @@ FREQUENCY  = 1e6
 READ_AT    = (15e-9, 25e-9, 40e-9)
 TRACK_AT   = (15e-9, 25e-9)
 FLOOR_MV   = 3.0
-HOLD_TIME  = 500e-9
-FINAL_AT   = 496e-9
+HOLD_TIME  = 150e-9
+FINAL_AT   = HOLD_TIME - 4e-9
 DENSE_UNTIL = 60e-9
 DENSE_STEP  = 0.25e-9
-MIN_HOLD   = 400e-9
+MIN_HOLD   = 100e-9
 SHORT_S    = 0.1
 SLOWEST    = 1e4
 
@@ -821,16 +822,22 @@ def write_deck(directory, name, header, netlist, root):
     return path
 
 
-def run_deck(directory, name, header, netlist, root):
+def run_deck(directory, name, header, netlist, root, timeout=None):
     deck = write_deck(directory, name, header, netlist, root)
     log = directory / f"{name}.log"
     # ngspice buffers its echo lines but not its notes, so a shared file can
     # split a record line; the notes go to a file of their own
     with open(log, "w") as stream, open(log.with_suffix(".err"), "w") as notes:
-        code = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
-                              stdout=stream, stderr=notes).returncode
+        try:
+            code = subprocess.run(["ngspice", "-b", deck.name], cwd=directory,
+                                  stdout=stream, stderr=notes, timeout=timeout).returncode
+        except subprocess.TimeoutExpired:
+            raise ModelError(f"{log}: the {name} deck ran past {timeout:g} s")
     if code != 0:
-        raise ModelError(f"{log}: ngspice exit code {code}")
+        failures = [line for line in log.read_text().splitlines()
+                    if line.startswith(f"{name}: ")]
+        reason = failures[-1] if failures else f"ngspice exit code {code}"
+        raise ModelError(f"{log}: {reason}")
     check_log(log, name)
     return log
 
@@ -859,6 +866,11 @@ def check_netlist(netlist):
                          "the model reads the extracted, flat core")
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -870,6 +882,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m sahra.model")
     parser.add_argument("--reuse", action="store_true",
                         help="read the records of an earlier run in the same folder")
+    parser.add_argument("--doublet", action="store_true",
+                        help="run the network deck alone and print the rf doublet")
     args = parser.parse_args(argv)
 
     lines = []
@@ -883,24 +897,29 @@ def main(argv=None):
 
         # block simulations, then the whole stage
         logs = {}
-        for name in DECKS:
+        for name in ("network",) if args.doublet else DECKS:
             logs[name] = directory / f"{name}.log"
             if args.reuse:
                 check_log(logs[name], name)
             else:
+                start = cpu_seconds()
                 run_deck(directory, name, header, netlist, root)
+                print(f"model: {name} deck, {cpu_seconds() - start:.1f} s of CPU",
+                      file=sys.stderr)
 
         curve = read_curve(logs["network"])
-        timing = read_timing(logs["clocks"])
-        ota_noise = read_ota_noise(logs["network"])
         tables = read_switch_tables(logs["network"])
         networks = {hold.name: attach_channels(measured_network(directory, hold.name, curve),
                                                hold, tables, logs["network"])
                     for hold in HOLDS}
-        records = {"rf": transistor_errors_mv(directory / "with_rf.dat"),
-                   "shorted": transistor_errors_mv(directory / "rf_shorted.dat")}
-
-        lines += report(networks, curve, timing, records, ota_noise, temp)
+        if args.doublet:
+            lines += doublet_report(networks)
+        else:
+            timing = read_timing(logs["clocks"])
+            ota_noise = read_ota_noise(logs["network"])
+            records = {"rf": transistor_errors_mv(directory / "with_rf.dat"),
+                       "shorted": transistor_errors_mv(directory / "rf_shorted.dat")}
+            lines += report(networks, curve, timing, records, ota_noise, temp)
     except (RecordError, ModelError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -930,22 +949,6 @@ def report(networks, curve, timing, records, ota_noise, temp):
     lines.append(("settle_diff_mv", worst(agreement)[1]))
     lines.append(("track_worst_pct", worst(tracking)[1]))
 
-    # doublet at each code
-    spacing = []
-    for code, letter in CODE_NAMES.items():
-        worst_code = []
-        for hold in HOLDS:
-            if hold.code != code:
-                continue
-            zero, pole, distance = doublet(networks[hold.name])
-            worst_code.append((hold.name, distance))
-            lines += [(f"zero_mhz_{hold.name}", zero / 2e6 / np.pi),
-                      (f"switch_pole_mhz_{hold.name}", abs(pole) / 2e6 / np.pi)]
-        label, value = worst(worst_code)
-        lines.append((f"doublet_pct_{letter}", value))
-        spacing.append((letter, value))
-    lines.append(("doublet_worst_pct", worst(spacing)[1]))
-
     # main parameters of each code's full-scale and zero holds
     for hold in ("dpos", "zpos", "dneg"):
         network = networks[hold]
@@ -967,7 +970,7 @@ def report(networks, curve, timing, records, ota_noise, temp):
     density = max(ota_noise**2 / 2 - kt4 * passive, 0.0) / gm**2
     terms = hold_noise(network, temp, density)
     values = parameters(network, curve)
-    ktc = sampled_ktc(temp, values["cs_ff"] * 1e-15, values["cf_ff"] * 1e-15)
+    ktc = summing_ktc(temp, values["feedback"], values["cf_ff"] * 1e-15)
     total = float(np.sqrt(ktc**2 + sum(value**2 for value in terms.values())))
     lines += [(f"noise_uvrms_{name}", 1e6 * value) for name, value in terms.items()]
     lines += [("noise_uvrms_ktc", 1e6 * ktc), ("noise_uvrms", 1e6 * total),
@@ -976,6 +979,25 @@ def report(networks, curve, timing, records, ota_noise, temp):
     table = settling_table({code: networks[name] for code, name in by_code.items()},
                            {code: timing[name] for code, name in by_code.items()})
     lines.append(("sndr_db", sndr(network, table, total)))
+    return lines
+
+
+def doublet_report(networks):
+    """rf zero and nearest pole of every hold, distance by code and worst."""
+    lines, spacing = [], []
+    for code, letter in CODE_NAMES.items():
+        worst_code = []
+        for hold in HOLDS:
+            if hold.code != code:
+                continue
+            zero, pole, distance = doublet(networks[hold.name])
+            worst_code.append((hold.name, distance))
+            lines += [(f"zero_mhz_{hold.name}", zero / 2e6 / np.pi),
+                      (f"switch_pole_mhz_{hold.name}", abs(pole) / 2e6 / np.pi)]
+        label, value = worst(worst_code)
+        lines.append((f"doublet_pct_{letter}", value))
+        spacing.append((letter, value))
+    lines.append(("doublet_worst_pct", worst(spacing)[1]))
     return lines
 
 

@@ -256,6 +256,7 @@ class Block:
 
 N, P, NL, PL = "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"
 OTA_CASCODE, OTA_SOURCE, OTA_SINK = "sahra_ota.xcasp", "sahra_ota.xsrcp", "sahra_ota.xsnkp"
+OTA_TAIL = "sahra_ota.xtail"
 HALF, THIRTEENTH = Fraction(1, 26), Fraction(1, 13)
 
 BIAS = Block("sahra_bias", "bias mirrors, cascode biases and CM replica", [
@@ -274,38 +275,37 @@ BIAS = Block("sahra_bias", "bias mirrors, cascode biases and CM replica", [
     Row("xbnp",   P,     2.0,  Copy(OTA_SOURCE, Fraction(1, 55), "1/55 of the source"),              "ss_hot"),
     Row("xbnpc",  P,     0.5,  Copy(OTA_CASCODE, HALF, "1/26 of the cascode"),                       "ss_hot"),
     Row("xbnc",   N,     0.75, Copy("sahra_ota.xcanp", HALF, "1/26 of the cascode"),                 "ss_hot"),
-    Row("xbn",    N,     1.0,  Copy(OTA_SINK, THIRTEENTH, "one sink finger"),                        "ss_hot"),
+    Row("xbn",    N,     1.0,  Copy(OTA_TAIL, Fraction(1, 56), "one tail finger"),                    "ss_hot"),
     Row("xrsrc",  P,     2.0,  Copy(OTA_SOURCE, THIRTEENTH, "replica of one half"),                  "ss_hot"),
     Row("xrin",   NL,    0.5,  GmId(19.9, 10.4e-6, 1.19, 0.19),                                      "ss_hot",  1, 8.5),
     Row("xrtail", N,     1.0,  Copy("sahra_ota.xtail", HALF, "replica of one half"),                 "ss_hot",  2),
     Row("xrcp",   P,     0.5,  Copy(OTA_CASCODE, THIRTEENTH, "replica of one half"),                 "ss_hot"),
     Row("xrcn",   N,     0.75, Copy("sahra_ota.xcanp", THIRTEENTH, "replica of one half"),           "ss_hot"),
-    Row("xrsnk",  N,     1.0,  Copy(OTA_SINK, THIRTEENTH, "replica of one half"),                    "ss_hot"),
-    Row("xrctl",  N,     0.75, Copy("sahra_ota.xctlp", Fraction(163, 1950), "1/13, 9% wider"),       "ss_hot"),
+    Row("xrsnk",  N,     1.0,  Copy(OTA_SINK, Fraction(113, 1300), "1/13, 13% wider"),                  "ss_hot"),
 ], notes=["xref carries ibias in two copies. xrin carries 1/13 of one input's 135 uA.",
           "xrin runs below threshold, where 0.1 of gm/ID moves its width by 7%, so it is drawn to 10%.",
           "xcpt and xcnt set the drop across the sources and sinks at ss_cold, where headroom is least, with",
           "the currents that xcpn and xcnp give there. 0.01 V of drop moves their width by 5%, so they are",
           "drawn to 10%.",
-          "xrctl is 9% wider than 1/13 of xctlp, which lowers vcmbias by 8 mV at tt and centres the output",
-          "common mode, which the replica's own input device and tail otherwise leave 6 to 12 mV low."])
+          "xrsnk is 13% wider than 1/13 of xsnkp, which centres the output common mode. The replica's source",
+          "is drawn in 7.2 um fingers against the OTA's 34 um, and the narrower fingers carry about 5% more",
+          "per um, so an exact copy of the sink leaves the output common mode low."])
 
 OTA = Block("sahra_ota", "folded-cascode OTA with lvt input pair", [
     #   device    model  l     target                                                                corner     m  finger
     Row("xinp",   NL,    0.5,  GmId(11.1, 135e-6, 1.16, 0.22),                                       "ss_hot",  1, 11.1),
     Row("xinm",   NL,    0.5,  Copy("xinp", 1, "twin"),                                              "ss_hot"),
-    Row("xtail",  N,     1.0,  Copy("xsnkp", Fraction(56, 13), "56 sink units", vds=0.22),           "ss_hot", 56),
-    Row("xsrcp",  P,     2.0,  GmId(9.3, 275e-6, 0.33),                                              "ss_hot",  1, 50.0),
+    Row("xtail",  N,     1.0,  GmId(12.8, 280e-6, 0.22),                                               "ss_hot", 56, 3.2),
+    Row("xsrcp",  P,     2.0,  GmId(8, 275e-6, 0.33),                                                "ss_hot",  1, 34.0),
     Row("xsrcm",  P,     2.0,  Copy("xsrcp", 1, "twin"),                                             "ss_hot"),
     Row("xcasp",  P,     0.5,  GmId(11.1, 138e-6, 0.48, 0.33),                                       "ss_hot",  1, 39.0),
     Row("xcasm",  P,     0.5,  Copy("xcasp", 1, "twin"),                                             "ss_hot"),
     Row("xcanp",  N,     0.75, GmId(9.7, 138e-6, 0.58, 0.32),                                        "ss_hot",  1, 9.1),
     Row("xcanm",  N,     0.75, Copy("xcanp", 1, "twin"),                                             "ss_hot"),
-    Row("xsnkp",  N,     1.0,  GmId(13, 65e-6, 0.32),                                                "ss_hot", 13, 3.2),
-    Row("xsnkm",  N,     1.0,  Copy("xsnkp", 1, "twin"),                                             "ss_hot", 13),
-    Row("xctlp",  N,     0.75, GmId(10.1, 73e-6, 0.32),                                              "ss_hot", 13, 1.5),
-    Row("xctlm",  N,     0.75, Copy("xctlp", 1, "twin"),                                             "ss_hot", 13),
-], notes=["xtail is 56 copies of the sink unit, so the replica and the bias copy it exactly."])
+    Row("xsnkp",  N,     1.0,  GmId(6.5, 138e-6, 0.34),                                              "ss_hot",  4, 4.54),
+    Row("xsnkm",  N,     1.0,  Copy("xsnkp", 1, "twin"),                                             "ss_hot",  4),
+], notes=["xtail is 56 copies of one unit, so the replica and the bias copy it exactly.",
+          "The CMFB sets the whole sink current, and the sinks run at gm/ID 6.5 for a small noise current."])
 
 SWITCH = "least lvt width; the length sets the unit's on-resistance"
 CMFB_N, CMFB_P = Copy("xhtpn", 1, "as xhtpn"), Copy("xhtpp", 1, "as xhtpp")
@@ -343,6 +343,21 @@ TGB = Block("sahra_tgb", "lvt transmission-gate unit, bodies on a channel termin
     Row("xn",   NL,    0.4,  Least(SWITCH, (0.9, 0.05, 0.0)),         "tt",   1, 0.42),
     Row("xp",   PL,    0.4,  Ron(5.5e3, LEVELS, "channel", "xn"),     "tt",   1, 1.4),
 ], units=[("xn", "xp", "channel", "tt", LEVELS), ("xn", "xp", "channel", "ss_cold", LEVELS)])
+
+TGB_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+TGB.units += [("xn", "xp", "channel", corner, (0.84, 0.96)) for corner in TGB_CORNERS]
+
+TGBP = Block("sahra_tgbp", "vrefp DAC unit, bodies on a channel terminal", [
+    Row("xn",   NL,    0.4,  Set(0.68, "carries the unit's share where the p is weak at ss_cold"), "tt", 1, 0.68),
+    Row("xp",   PL,    0.4,  Ron(5.6e3, (1.15,), "channel", "xn"),    "tt",   1, 1.25),
+], units=[("xn", "xp", "channel", corner, (1.15,)) for corner in TGB_CORNERS],
+   notes=["On at vrefp, it follows sahra_tgb at 0.96 V, the middle of the outputs of d = +1 holds."])
+
+TGBN = Block("sahra_tgbn", "vrefn DAC unit, bodies on a channel terminal", [
+    Row("xn",   NL,    0.5,  Set(0.44, "longer than the unit's n, which is strongest at 0.65 V"), "tt", 1, 0.44),
+    Row("xp",   PL,    0.4,  Ron(5.5e3, (0.65,), "channel", "xn"),    "tt",   1, 1.92),
+], units=[("xn", "xp", "channel", corner, (0.65,)) for corner in TGB_CORNERS],
+   notes=["On at vrefn, it follows sahra_tgb at 0.84 V, the middle of the outputs of d = -1 holds."])
 
 RF = Block("sahra_rf", "pole-zero cancelling resistance", [
     Row("xr",   "res_high_po", None, Poly(0.97e3, 0.69),          "ss_hot"),
@@ -478,7 +493,7 @@ COMP = Block("sahra_comp", "StrongARM comparator with threshold pair and SR latc
     Row("Xrdy1p",    P, 0.15, Ratio("Xrdy1n", 2.5)),
 ], notes=[DIGITAL, "The comparator tail and input pair are at the bias given."])
 
-BLOCKS = [BIAS, OTA, CMFB, COMP, CLKGEN, TG, TGB, RF]
+BLOCKS = [BIAS, OTA, CMFB, COMP, CLKGEN, TG, TGB, TGBP, TGBN, RF]
 
 
 # ---------------------------------------------------------------------

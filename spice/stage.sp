@@ -52,12 +52,12 @@ xsfm4 vinm cfbm p1 p1b vdd vss sahra_tg
 * The NMOS body goes on the lower terminal and the PMOS body on the higher
 * one, so an off switch never forward-biases a junction. The vcm path
 * holds at most 0.25 V when off, so both bodies sit on vcm.
-xdpp csbp vrefp selp selpb csbp vrefp sahra_tgb
+xdpp csbp vrefp selp selpb csbp vrefp sahra_tgbp
 xdpz csbp vcm   selz selzb vcm  vcm   sahra_tgb
-xdpn csbp vrefn seln selnb vrefn csbp sahra_tgb
-xdmp csbm vrefn selp selpb vrefn csbm sahra_tgb
+xdpn csbp vrefn seln selnb vrefn csbp sahra_tgbn
+xdmp csbm vrefn selp selpb vrefn csbm sahra_tgbn
 xdmz csbm vcm   selz selzb vcm  vcm   sahra_tgb
-xdmn csbm vrefp seln selnb csbm vrefp sahra_tgb
+xdmn csbm vrefp seln selnb csbm vrefp sahra_tgbp
 
 * ---------------------------------------------------------------------
 *  Estimated wire loads

@@ -3,7 +3,8 @@
 * =====================================================================
 * Every switch whose bodies stay on the rails is a whole number of these
 * units in parallel: sampling, top-plate, summing-node short and output
-* reset. The switches that must track each other use sahra_tgb.
+* reset. The switches that must track each other use sahra_tgb and its
+* reference variants.
 
 .subckt sahra_tg a b on onb vdd vss
 xn a on  b vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.2  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ least lvt width, l=0.2 sets ron of the unit at tt; width to 0.01 um

@@ -2,6 +2,7 @@
 #  test_model.py -- hold model against known responses
 # =====================================================================
 
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -106,6 +107,21 @@ def test_pure_slewing_gives_ramp():
     assert abs(np.mean(slopes)) == pytest.approx(2 * current / load, rel=0.03)
 
 
+@pytest.mark.parametrize("wide", ["dpos", "dpos_edge"])
+def test_doublet_report_takes_each_code_at_its_worst(wide):
+    networks = {entry.name: hold(RON + 2 / GM) for entry in model.HOLDS}
+    networks[wide] = hold(1.3 * (RON + 2 / GM))
+    figures = dict(model.doublet_report(networks))
+    _, _, distance = doublet(networks[wide])
+    assert figures["doublet_pct_p"] == pytest.approx(distance)
+    assert figures["doublet_worst_pct"] == pytest.approx(distance)
+    assert figures["doublet_pct_z"] < 0.5 and figures["doublet_pct_n"] < 0.5
+
+    # the Cf branch's zero, 1 / (Cf (rf - 1/gm)), in MHz
+    expected = 1 / (CF * (1.3 * (RON + 2 / GM) - 1 / GM)) / (2e6 * np.pi)
+    assert figures[f"zero_mhz_{wide}"] == pytest.approx(expected, rel=0.01)
+
+
 # ---------------------------------------------------------------------
 #  Worst picks
 # ---------------------------------------------------------------------
@@ -154,7 +170,7 @@ def test_short_curve_fails():
 
 
 def test_bench_without_signoff_fails():
-    environment = {key: value for key, value in __import__("os").environ.items()
+    environment = {key: value for key, value in os.environ.items()
                    if not key.startswith("SIGNOFF_")}
     result = subprocess.run([sys.executable, "-m", "sahra.model"], cwd=ROOT,
                             capture_output=True, text=True, env=environment)
@@ -220,3 +236,40 @@ def test_switch_tables_without_a_code_fail():
 def test_unfinished_log_fails_on_reuse():
     with pytest.raises(ModelError, match="did not finish"):
         model.check_log(CASES / "model_tables_no_dac.log", "network")
+
+
+# ---------------------------------------------------------------------
+#  Decks that do not converge
+# ---------------------------------------------------------------------
+
+CELLS         = ("core", "ota", "cmfb", "rf", "bias", "clkgen")
+NETWORK_PARTS = (*model.DECKS["network"], "benches/supplies.sp")
+
+
+def test_point_without_operating_point_ends_the_network_deck(tmp_path):
+    # schematic cells and the kit's models stand in for the extracted core
+    copy = tmp_path / "tree"
+    for part in NETWORK_PARTS:
+        (copy / part).parent.mkdir(parents=True, exist_ok=True)
+        (copy / part).write_text((ROOT / part).read_text())
+    subprocess.run(["patch", "-s", "-p1", "-i", str(CASES / "model_bad_point.patch")],
+                   cwd=copy, check=True)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    library = kit / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert library.is_file(), f"{library}: no kit library"
+    header = tmp_path / "header.sp"
+    header.write_text(f".lib {library} tt\n.temp 27\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text("".join(f".include {ROOT / 'spice' / cell}.sp\n" for cell in CELLS))
+    run = tmp_path / "run"
+    run.mkdir()
+
+    with pytest.raises(ModelError, match="network: operating point failed on the OTA "
+                                         "curve at drive 0.6"):
+        model.run_deck(run, "network", header, netlist, copy, timeout=300)
+
+    # the point before it ran, nothing after it, and no transient operating point
+    curve = [line.split()[1] for line in (run / "network.log").read_text().splitlines()
+             if line.startswith("curve ")]
+    assert curve == ["0"]
+    assert "Transient op" not in (run / "network.err").read_text()

@@ -106,12 +106,12 @@ cwp2b  p2b  vss 15f
 cwcomp compclk vss 10f
 
 * DAC selects, one unit a side on each
-xlselp1 vcm vcm selp selpb vcm vcm sahra_tgb
-xlselp2 vcm vcm selp selpb vcm vcm sahra_tgb
+xlselp1 vcm vcm selp selpb vcm vcm sahra_tgbp
+xlselp2 vcm vcm selp selpb vcm vcm sahra_tgbn
 xlselz1 vcm vcm selz selzb vcm vcm sahra_tgb
 xlselz2 vcm vcm selz selzb vcm vcm sahra_tgb
-xlseln1 vcm vcm seln selnb vcm vcm sahra_tgb
-xlseln2 vcm vcm seln selnb vcm vcm sahra_tgb
+xlseln1 vcm vcm seln selnb vcm vcm sahra_tgbn
+xlseln2 vcm vcm seln selnb vcm vcm sahra_tgbp
 cwselp  selp  vss 5f
 cwselpb selpb vss 5f
 cwselz  selz  vss 5f
@@ -126,8 +126,15 @@ xnext vcm vcm vcm clkn vdd vss bench_next
 
 .control
 set num_threads=1
+
+* no transient operating point, so a failed one ends the run at once
+optran 1 1 1 0 1u 0
 save v(clk) v(p2) v(selp) v(selz) v(seln) v(xnext.p1) v(xnext.p1e) v(half)
 tran 20p 900n 0 100p
+if $sim_status ne 0
+  echo "clocks: transient failed"
+  quit 1
+end
 
 set holds = ( dpos dneg zpos zneg dpos_edge dneg_edge zpos_edge zneg_edge )
 set codes = ( p n z z p n z z )

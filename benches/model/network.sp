@@ -59,12 +59,12 @@ xsfm3 vinm cfbm p1 p1b vdd vss sahra_tg
 xsfm4 vinm cfbm p1 p1b vdd vss sahra_tg
 
 * DAC switches, bodies as in the stage
-xdpp csbp vrefp selp selpb csbp vrefp sahra_tgb
+xdpp csbp vrefp selp selpb csbp vrefp sahra_tgbp
 xdpz csbp vcm   selz selzb vcm  vcm   sahra_tgb
-xdpn csbp vrefn seln selnb vrefn csbp sahra_tgb
-xdmp csbm vrefn selp selpb vrefn csbm sahra_tgb
+xdpn csbp vrefn seln selnb vrefn csbp sahra_tgbn
+xdmp csbm vrefn selp selpb vrefn csbm sahra_tgbn
 xdmz csbm vcm   selz selzb vcm  vcm   sahra_tgb
-xdmn csbm vrefp seln selnb csbm vrefp sahra_tgb
+xdmn csbm vrefp seln selnb csbm vrefp sahra_tgbp
 
 * next stage, sampling
 xnext voutp voutm vcm clkn vdd vss bench_next
@@ -147,6 +147,12 @@ lservo servo xcore.vcmfb 1e9
 
 .control
 set num_threads=1
+
+* A point whose operating point fails ends the run. The transient
+* operating point that ngspice tries last is switched off, because on
+* this deck it can run for an hour.
+optran 1 1 1 0 1u 0
+
 set nodes = ( a s b r f o n t k )
 
 * holds: code, p-side DAC level and p-side output level
@@ -156,6 +162,10 @@ set alevels = ( 1.15 0.65 0.9 0.9 1.15 0.65 0.9 0.9 )
 set olevels = ( 1.15 0.65 1.0 0.8 0.785 1.015 1.015 0.785 )
 
 op
+if $sim_status ne 0
+  echo "network: operating point failed at the start"
+  quit 1
+end
 let vdd_level = v(vdd)
 set high = "$&vdd_level"
 
@@ -170,6 +180,10 @@ alter vselzb dc = 0
 foreach drive 0 0.01 -0.01 0.02 -0.02 0.03 -0.03 0.04 -0.04 0.05 -0.05 0.06 -0.06 0.08 -0.08 0.1 -0.1 0.13 -0.13 0.17 -0.17 0.25 -0.25 0.4 -0.4
   alter vds dc = $drive
   op
+  if $sim_status ne 0
+    echo "network: operating point failed on the OTA curve at drive $drive"
+    quit 1
+  end
   let current = (i(vlo_m) - i(vlo_p)) / 2
   echo "curve $drive $&current"
   destroy all
@@ -216,6 +230,10 @@ foreach index 1 2 3 4 5 6 7 8
   alter rk_p = 1e15
   alter rk_m = 1e15
   op
+  if $sim_status ne 0
+    echo "network: operating point failed in hold $hold"
+    quit 1
+  end
   let foldp = v(xcore.xota_foldp)
   let foldm = v(xcore.xota_foldm)
   echo "fold $hold $&foldp $&foldm"
@@ -234,6 +252,10 @@ foreach index 1 2 3 4 5 6 7 8
     end
     alter vd{$drive} acmag = 1
     ac lin 1 1meg 1meg
+    if $sim_status ne 0
+      echo "network: ac failed in hold $hold, drive $drive"
+      quit 1
+    end
     set columns = ""
     foreach node $nodes
       let re_{$node} = real(i(vl{$node}_m) - i(vl{$node}_p))
@@ -256,6 +278,10 @@ foreach index 1 2 3 4 5 6 7 8
     end
     alter vds acmag = 1
     noise v(ncm, ncp) vds lin 1 10meg 10meg
+    if $sim_status ne 0
+      echo "network: noise failed in hold $hold"
+      quit 1
+    end
     setplot noise1
     let density = onoise_spectrum
     echo "otanoise $&density"
@@ -294,6 +320,10 @@ foreach level $levels
     end
     alter vda acmag = 1
     ac lin 1 1meg 1meg
+    if $sim_status ne 0
+      echo "network: ac failed on the DAC switch table at level $level, code $code"
+      quit 1
+    end
     let ground = 0
     foreach node $sums
       let ground = ground + real(i(vl{$node}_m) - i(vl{$node}_p))
@@ -314,6 +344,10 @@ foreach level $levels
   end
   alter vdf acmag = 1
   ac lin 1 1meg 1meg
+  if $sim_status ne 0
+    echo "network: ac failed on the feedback switch table at level $level"
+    quit 1
+  end
   let feedback = -real(i(vlo_m) - i(vlo_p))
   let replica = -real(i(vlr_m) - i(vlr_p))
   set feedback = "$&feedback"
@@ -322,6 +356,10 @@ foreach level $levels
   alter vdf acmag = 0
   alter vdo acmag = 1
   ac lin 1 1meg 1meg
+  if $sim_status ne 0
+    echo "network: ac failed on the next-stage switch table at level $level"
+    quit 1
+  end
   let next = -real(i(vln_m) - i(vln_p))
   echo "switchtable $level $feedback $replica $&next"
   destroy all

@@ -21,11 +21,14 @@ the feedback switch ron_f, the zero lands on the pole for
 rf is a copy of the feedback switch on p2 (it tracks ron over corners and
 codes) in series with res_high_po sized for (m + 1)/gm at ss_hot, then
 shortened to 0.97 kOhm at ss_hot for the wiring of the drawn core and to
-put the zero on the switch pole at every corner. The DAC
+put the zero on the switch pole at every corner. The vcm DAC
 switches, the feedback switches and the replica are whole numbers of one
 transmission-gate unit whose bodies sit on a channel terminal (sahra_tgb),
-so the unit's on-resistance stays within 14% over 0.65 to 1.15 V at every
-corner and the zero follows the pole at every code.
+whose on-resistance stays within 14% over 0.65 to 1.15 V at every corner.
+The vrefp and vrefn DAC switches are units of their own (sahra_tgbp,
+sahra_tgbn), sized so that at their reference they conduct as sahra_tgb
+does at the middle of their code's output range, so the zero follows the
+pole at every code.
 
 ## 1. Block diagram
 
@@ -66,6 +69,7 @@ The blocks are listed in the table below.
 | sahra_logic  | spice/logic.sp    | DAC select decode and code register from kit standard cells, also in rtl/sahra_logic.sv |
 | sahra_tg     | spice/switch.sp   | lvt transmission-gate unit, bodies on the rails |
 | sahra_tgb    | spice/switch_body.sp | lvt transmission-gate unit, bodies on a channel terminal, 5.4 to 5.5 kOhm at tt |
+| sahra_tgbp, sahra_tgbn | spice/switch_body.sp | vrefp and vrefn DAC units, bodies on a channel terminal |
 | sahra_rf     | spice/rf.sp       | Replica of the feedback switch and res_high_po |
 | sahra_core   | spice/core.sp     | OTA, CMFB, rf, Cs and Cf units, core switches, drawn by layout/core.py |
 | sahra_stage  | spice/stage.sp    | Whole stage |
