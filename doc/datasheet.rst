@@ -57,7 +57,7 @@ The blocks are connected as drawn below.
     code1, code0 <-- code register (p2 fall, rstn)
 
 The core (OTA, CMFB, rf networks, core switches and capacitor array) is
-drawn as one cell, sahra_core, of 20570 um2. Its floor plan and matching
+drawn as one cell, sahra_core, of 19304 um2. Its floor plan and matching
 are described in the core layout document.
 
 2. Ports
@@ -106,19 +106,18 @@ stage runs the same generator on the inverted clock and samples 0.3 ns
 after clk falls. The events of one period are listed below with the edge
 each one is timed from, its limit and its worst figure over the four
 corners, with the row that judges it. Every figure of this datasheet
-comes from CI run C, the whole sign-off run of commit b1f4776 in a clean
-clone on 25 December 2026, unless another run is named.
+comes from CI run D (section 9), unless another run is named.
 
 ==============================  ======================  ==============  =============  ==================
 Event                           Reference edge          Limit           Worst figure   Row
 ==============================  ======================  ==============  =============  ==================
 p1e falls, sampling instant     clk rise                0.3 ns nominal
-p1 falls, bottom plates open    p1e fall                0.2 ns least    0.245 ns       bottom_after_top
-compclk rises, decision         p1e fall                0 ns least      0.146 ns       compclk_after_p1e
-p2 rises, hold begins           p1 fall                 0.3 to 1.5 ns   0.391 ns       nonoverlap
-DAC selects valid               p2 rise                 1.5 ns most     0.280 ns       select_valid
+p1 falls, bottom plates open    p1e fall                0.2 ns least    0.244 ns       bottom_after_top
+compclk rises, decision         p1e fall                0 ns least      0.145 ns       compclk_after_p1e
+p2 rises, hold begins           p1 fall                 0.3 to 1.5 ns   0.381 ns       nonoverlap
+DAC selects valid               p2 rise                 1.5 ns most     0.273 ns       select_valid
 Settling judged                 p2 rise                 40 ns                          settling
-p2 and the DAC selects fall     next stage's p1e fall   0.3 ns least    0.682 ns       handover
+p2 and the DAC selects fall     next stage's p1e fall   0.3 ns least    0.676 ns       handover
 code1, code0 valid              p2 fall                 2 ns most       within 1 ns    code_register
 rstn changes                    clk rise                within 2 ns
 ==============================  ======================  ==============  =============  ==================
@@ -148,24 +147,22 @@ sahra_core simulated from its extracted layout (capacitance only) and the
 other blocks from their schematics. The model's rows come from the model
 with parameters from block simulations at the same corner, the logic
 bench from Icarus and Yosys, and the slack rows from the routed logic.
-The table is generated from CI run C.
+The table is generated from CI run D (section 9).
 
 .. include:: characteristics.rst
 
-Every row is met at every corner but two. model_track, a row of the
-project's own, is missed by the model at ss_hot and ss_cold (section 6).
-The stretch row settling_30ns is missed at ss_cold, on the d = +1 and -1
-holds just past a threshold, where the DAC steps the summing nodes by
-vref - vin and the OTA slews on its tail current for about 10 ns. The
-drawn core alone (its own configuration) has no DRC error in Magic or
-KLayout, matches its schematic in netgen, covers 20570 um2 and keeps
-73.0 deg of hold-loop phase margin at its worst corner with bench
+Every row is met at every corner but model_track, a row of the project's
+own, which the model misses at ss_hot and ss_cold (section 6). The noise
+row uses the feedback factor and Cf read at its own corner and is at most
+422 uVrms. The drawn core alone (its own configuration) has no DRC error
+in Magic or KLayout, matches its schematic in netgen, covers 19304 um2 and
+keeps 73.0 deg of hold-loop phase margin at its worst corner with bench
 clocks and bias.
 
 5. Curves
 ---------
 
-The curves below are drawn from the records of CI run C by ``make
+The curves below are drawn from the records of CI run D by ``make
 plots``.
 
 .. figure:: settle_corners.png
@@ -222,43 +219,47 @@ settle bench's eight holds, each held 150 ns, with rf and with rf
 shorted, at each corner. The doublet bench runs the network simulation
 alone and gives model_doublet. Every model deck fails a point whose
 operating point does not converge, at once and with its name.
-The table below gives its figures. The four model rows come from CI run C.
-The parameter rows come from the model bench logs of the run before it, at
-commit 689d8d1, whose circuit and model are the same and whose four model
-rows agree with CI run C's figure for figure. CI run C's own logs of those
-parameters were overwritten before they were read.
-model_agreement is the largest difference of the settling error 40 ns
-into hold, model_track the worst difference 15 and 25 ns into hold as a
-share of the allowance (10 is 10% of the transistors' error or 0.3 mV,
-whichever is larger), and model_doublet the rf zero's distance from the
-nearest pole at the worst code.
+The table below gives its figures, all from the model and doublet benches
+of CI run D. model_agreement is the largest difference of the settling
+error 40 ns into hold, model_track the worst difference 15 and 25 ns into
+hold as a share of the allowance (10 is 10% of the transistors' error or
+0.3 mV, whichever is larger), and model_doublet the rf zero's distance
+from the nearest pole at the worst code.
 
 ===========================  ========  ========  ========  ========
 Figure                       tt        ss_hot    ss_cold   ff_cold
 ===========================  ========  ========  ========  ========
-model_agreement (mV)         0.0080    0.0353    0.0058    0.0074
-model_track (10 most)        4.6       18.7      12.0      2.5
-model_doublet, d = +1 (%)    1.2       1.4       15.6      0.9
-model_doublet, d = 0 (%)     0.6       1.2       1.1       2.4
-model_doublet, d = -1 (%)    1.2       1.4       15.6      0.9
-sndr_model (dB)              59.6      59.5      60.1      59.9
-gm (mS)                      1.67      1.47      1.89      2.00
-Slew current (uA)            127       129       124       123
-ron_s to vrefp, vcm (kOhm)   5.5, 5.5  7.9, 8.1  7.2, 8.0  3.6, 3.5
+model_agreement (mV)         0.0094    0.0235    0.0061    0.0089
+model_track (10 most)        4.7       10.2      17.3      3.9
+model_doublet, d = +1 (%)    3.5       4.2       9.8       0.8
+model_doublet, d = 0 (%)     0.9       1.5       0.8       1.7
+model_doublet, d = -1 (%)    3.5       4.1       9.8       0.8
+sndr_model (dB)              59.7      59.4      60.1      59.9
+gm (mS)                      1.70      1.48      1.92      2.04
+Slew current (uA)            128       130       126       125
+ron_s to vrefp, vcm (kOhm)   5.6, 5.5  8.1, 8.1  7.9, 8.0  3.6, 3.5
 ron_f (kOhm)                 2.76      4.04      3.97      1.77
 rf, replica and poly (kOhm)  3.61      5.01      4.91      2.51
 Feedback factor              0.451     0.457     0.456     0.444
-Poles at d = 0 (MHz)         44, 93    27, 57    28, 47    77, 240
-rf zero at d = 0 (MHz)       44.6      27.7      27.9      75.5
-Hold noise (uVrms)           342       359       282       313
+Poles at d = 0 (MHz)         44, 92    27, 56    28, 47    77, 204
+rf zero at d = 0 (MHz)       44.6      27.8      27.9      75.6
+Noise, OTA (uVrms)           171       173       132       162
+Noise, switches and rf       200       219       175       175
+Noise, load switch           63        69        62        56
+Noise, sampled               189       192       155       180
+Noise, total (uVrms)         330       346       276       304
 ===========================  ========  ========  ========  ========
 
 The model misses model_track at ss_hot and ss_cold. Its worst items are
 the d = +1 and -1 holds just past a threshold, with rf, 15 ns into the
-hold, where it differs from the transistors by 0.36 to 0.56 mV against an
-allowance of 0.3 mV. The model's hold noise is taken at each corner's own
-temperature, so it is lower than the noise row, which is judged at 85 C
-from .noise and includes the next stage's sampling switch.
+hold, where the model's error is 1.52 mV against the transistors' 2.04
+mV at ss_cold and 1.77 against 2.07 mV at ss_hot, against an allowance of
+0.3 mV. At ss_cold the full-scale d = +1 and -1 holds carry the zero 9.8%
+above the switch pole, because the reference DAC units are sized for the
+middle of their code's output range (Design Notes, note 34). The model's
+noise is taken at each corner's own temperature, so it is lower than the
+noise row, which is judged at 85 C from .noise and includes the next
+stage's sampling switch.
 
 7. Logic
 --------
@@ -272,7 +273,7 @@ check that no two selects are ever on together, and a reset test that
 fails on any unknown output. The stock OpenROAD flow places and routes
 the SystemVerilog on sky130hd with the kit's slow (ss, 100 C, 1.60 V) and
 fast (ff, -40 C, 1.95 V) Liberty and a 5% derate. Its figures from
-CI run C are given below.
+CI run D are given below.
 
 =================================  ======================
 Figure                             Result
@@ -310,11 +311,32 @@ The logic's timing comes from the kit's Liberty at 1.60 V and 100 C
 (slow) and 1.95 V and -40 C (fast). No Liberty of the kit sits at the
 specification's 1.71 V, and the slow one bounds it by its lower supply.
 
-These items stay open, each on the pending list with its attempts:
-model_track at ss_hot and ss_cold, and the stretch row settling_30ns at
-ss_cold. The planted fault of rf sized by the textbook formula is not
-caught by the settling row, because even with that rf the stage settles
-within 0.1% in 40 ns at every corner (0.082% at ss_hot). The same fault
-fails the speedup row (0.93 at tt) and moves model_doublet to 66 to 73%
-at tt, ss_hot and ss_cold, but the model bench's network deck hung at
-ff_cold on that design, so the model is not yet a fault entry.
+These items stay open, each on the pending list with its reason:
+model_track at ss_hot and ss_cold, the rf zero within 5% of the switch
+pole at ss_cold (met at the other corners), and the cascode current,
+which stays below the input pair's. The planted fault of rf sized by the
+textbook formula is not caught by the settling row, because even with that
+rf the stage settles within 0.1% in 40 ns at every corner (0.051% at
+ss_cold). The same fault fails the speedup row (0.96 at tt) and
+model_doublet (63 to 79%).
+
+9. Runs
+-------
+
+CI run D is the whole ``.ci/run`` of commit d669737 in a clean clone on
+26 December 2026, with an empty HOME and 8 cores. It ended with rc 0 in
+2278 s: 114 tests passed, the stage's configuration signed off OPEN in
+2083 s (spec 33 of 34 items in 1450 s, faults 4 of 5 in 633 s, the open
+item and the uncaught fault on the pending list) and the core's own
+configuration PASS in 93 s. Mismatch rows ran 8 fixed seeds.
+
+CI run C, which earlier figures of the design notes name, was the whole
+``.ci/run`` of commit b1f4776 in a clean clone on 25 December 2026 (8
+cores; the sign-off of the rows took 2094 s). Its faults phase was stopped
+after 45 minutes, when the planted rf fault's model run hung at ff_cold.
+The core's own configuration was then run alone in the same clone
+(``signoff run signoff/sahra_core.toml``, SIGNOFF PASS), and so were the
+faults without that entry (``signoff run signoff/sahra.toml --only
+faults``). Each fault's own run failed its row, but that command's clean
+baseline, a whole run of the rows, was stopped unfinished, so its faults
+verdict was not read.

@@ -7,10 +7,12 @@ SAHRA Design Review
 
 Every finding below is a fault shown by a concrete failing case, with
 its severity, the fix taken and the bench, row or test that carries it.
-Unless another run is named, each latest result comes from the whole
-``signoff run`` of ``.ci/run`` in a clean clone on 25 December 2026 at
-commit b1f4776 (CI run C, as in the README), with sahra_core simulated
-from its extracted layout and the other blocks from their schematics.
+Unless another run is named, each latest result in sections 1 to 6 comes
+from the whole ``signoff run`` of ``.ci/run`` in a clean clone on 25
+December 2026 at commit b1f4776 (CI run C), and each in section 7 from
+the same run of commit d669737 on 26 December 2026 (CI run D, as in the
+README), with sahra_core simulated from its extracted layout and the
+other blocks from their schematics.
 
 1. Findings on the plan
 -----------------------
@@ -414,14 +416,14 @@ run is named.
      - The noise bench reads beta and Cf in hold at its own corner, and
        the post-processing adds kT / (beta Cf) a side. The OTA's sinks
        and sources were resized for margin (note 33)
-     - noise row, @@noise
+     - noise row. 422 uVrms at ff_cold, 400 at tt and 374 at ss_hot and ss_cold (85 C), with the sampled term at each corner's beta and Cf.
    * - R25
      - CI took 2576 s against its 30-minute aim, and nothing recorded it
      - Medium
      - Step control by truncation tolerance in seven benches, a shorter
        model stage deck, the doublet on its own bench, and the wall time
        of each configuration printed by .ci/run (notes 35 and 36)
-     - .ci/run, @@citime
+     - .ci/run. 2278 s in CI run D (2576 s in CI run C), over the aim and on the pending list (ci_time).
    * - R26
      - A model deck whose operating point failed fell back to a
        transient operating point and ran for over an hour at ff_cold
@@ -429,21 +431,21 @@ run is named.
      - optran off in every model deck, each analysis's status checked,
        a failed point ends the bench with its name
      - tests/test_model.py with a planted bad point, stopped in about
-       7 s. fault_rf_textbook_model, @@faultmodel
+       7 s. fault_rf_textbook_model caught, model_doublet 63 to 79% at the four corners.
    * - R27
      - The zero missed the switch pole by 15.6% on the d = +1 and -1
        holds just past a threshold at ss_cold, which settled in 32 ns
      - Medium
      - Reference DAC units sized to conduct as sahra_tgb does at the
        middle of their code's output range (note 34)
-     - settle and doublet benches, @@r27
+     - settle and doublet benches. settling_30ns 0.031% at ss_cold (0.145% before), every hold within 0.1% by 23.9 ns. model_doublet 9.8% at ss_cold on the full-scale holds, the 5% aim on the pending list (doublet_within_5pct).
    * - R28
      - Five fault entries on one core each, and the model fault alone
        would have run about 53 minutes
      - Medium
      - model_doublet on a bench that runs only the network deck, which
        the fault aims at
-     - faults phase of .ci/run, @@faults
+     - faults phase of .ci/run, 633 s with five entries.
    * - R29
      - The obvious noise levers cost as much as they win: a larger pair
        current raises the switch terms, and lower gm/ID in the sources
@@ -453,7 +455,7 @@ run is named.
        whole sink moved onto the CMFB at gm/ID 6.5, apart from the tail,
        and the sources to gm/ID 8. Headroom checked at ss_hot and
        ss_cold with the outputs at 0.65 and 1.15 V
-     - noise, gain_error and phase_margin rows, @@r29
+     - noise, gain_error and phase_margin rows. 422 uVrms worst, -0.215% worst (ss_hot, 8 seeds), 73.0 deg worst.
    * - R30
      - The capacitance read first asked for had no workable form: the
        extracted core's units cannot be read by name, and a sampling
@@ -482,7 +484,7 @@ run is named.
      - Low
      - Note and comments corrected, the replica sink 13% wider than
        1/13 of xsnkp to centre the output common mode
-     - function_cm, @@cm
+     - function_cm row. 7.4 mV worst (ss_cold).
    * - R34
      - The sink and cascode current is 118 to 129 uA over the corners
        against a pair current of 138 to 147 uA, so the cascode current
@@ -499,7 +501,7 @@ run is named.
      - None. A larger sink drop leaves the NMOS cascode 0.04 V from
        saturation at ss_hot with the output at 0.65 V. The gain rows
        carry the case
-     - gain_error and gain_error_hot rows, @@gain
+     - gain_error and gain_error_hot rows. -0.215% and -0.142% worst.
    * - R36
      - Stale text in the layout script (50 um fingers, control devices)
      - Low

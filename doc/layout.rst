@@ -8,7 +8,7 @@ SAHRA Core Layout
 1. Floor plan
 -------------
 
-The core (sahra_core) is 131 um wide and 148 um tall and is drawn in three
+The core (sahra_core) is 131 um wide and 144 um tall and is drawn in three
 bands. The PMOS half of the folded-cascode OTA fills the top band in one
 n-well on vdd, the sources in one row on the left and the cascodes in a
 row to their right. The NMOS tail and sinks are
@@ -133,10 +133,10 @@ half to each.
 |                             | end on vdd or vss                            |
 +-----------------------------+----------------------------------------------+
 | Sinks                       | one row of four p and four m fingers of      |
-|                             | 8.45 um, AABBBBAA (A is xsnkp), the pairs    |
-|                             | sharing a drain and mirrored about the row's |
-|                             | centre, sources and a dummy on vss at each   |
-|                             | end                                          |
+|                             | 4.54 um at l = 1, AABBBBAA (A is xsnkp), the |
+|                             | pairs sharing a drain and mirrored about the |
+|                             | row's centre, sources and a dummy on vss at  |
+|                             | each end                                     |
 +-----------------------------+----------------------------------------------+
 | Tail                        | two rows of 28 fingers, a dummy at each end  |
 |                             | on vss                                       |

@@ -18,9 +18,10 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
-SOURCES = {"model": "model",
-           "logic": "logic bench",
-           "flow":  "routed logic"}
+SOURCES = {"model":   "model",
+           "doublet": "model",
+           "logic":   "logic bench",
+           "flow":    "routed logic"}
 
 
 class TableError(ValueError):
