@@ -921,7 +921,10 @@ and -40 C, which no ratio of widths removes.
 
 The outputs of d = +1 holds span 0.775 to 1.15 V on the p side and those of
 d = -1 holds the mirror of that range, so a DAC unit that tracks sahra_tgb at
-the middle of its code's range halves the worst mismatch. The vrefp paths
+the middle of its code's range splits the mismatch between the two ends of
+the range. At ss_cold the difference of DAC and feedback switch, averaged
+over both sides, went from -836 Ohm (d = +1 or -1 with a residue of 0) to
++723 Ohm (full scale). The vrefp paths
 now use sahra_tgbp (n 0.68 um, p 1.25 um, l = 0.4), whose on-resistance at
 1.15 V follows sahra_tgb at 0.96 V within 1.4% at the four corners, and the
 vrefn paths use sahra_tgbn (n 0.44 um at l = 0.5, p 1.92 um), which follows

@@ -507,3 +507,58 @@ run is named.
      - Low
      - Corrected
      - Read again.
+   * - D1
+     - The reference units' design note gave the figures of their first
+       cut, not of the units drawn
+     - Medium
+     - Note 34 gives the landed units' figures with their runs
+     - settle bench at ss_cold. Every hold within 0.1% by 23.9 ns,
+       0.034% at 30 ns.
+   * - D2
+     - The README, the datasheet and the switch comments still said that
+       every DAC switch is one shared unit and that the zero sits on the
+       pole at every code
+     - Medium
+     - Text corrected, the new units in the README's block table, R27
+       given a row
+     - Read again.
+   * - D3
+     - model_track rose at ss_cold with the reference units (13.6 to
+       14.8 in a copy of the model bench), and the pending row's figures
+       were stale
+     - Low
+     - Pending row with CI run D's figures and its cause
+     - model_track row, 17.3 at ss_cold, on the pending list.
+   * - D4
+     - The settling_30ns pending row still listed a miss
+     - Low
+     - Row removed after the whole run
+     - settling_30ns row, 0.031% at ss_cold. 0.086% worst over 8 seeds
+       at ss_cold in a run outside CI.
+   * - D5
+     - Note 34 said that the units halve the worst mismatch. The
+       averaged mismatch at ss_cold went from -836 to +723 Ohm
+     - Low
+     - Note 34 gives those figures
+     - Read again.
+   * - D6
+     - The sheet printed the new units' n devices at full drive, and no
+       test held the tracking that their comments state
+     - Low
+     - Set rows read at the switch's bias, and a test holds each
+       reference unit to sahra_tgb at the middle of its code's range at
+       the four corners
+     - tests/test_sizing.py, passed.
+   * - D7
+     - The tracking holds at the four sign-off corners, not over the
+       whole range (8.2% at tt, -40 C and 1.71 V), though the averaged
+       mismatch there stays under that of ss_cold
+     - Low
+     - Comments say "at the four sign-off corners"
+     - Read again.
+   * - D8
+     - The clocks deck's new exit on a failed transient has no planted
+       case, as the network deck's has
+     - Low
+     - None yet, on the pending list
+     - signoff/pending, model_clocks_planted_case.

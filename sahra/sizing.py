@@ -348,13 +348,13 @@ TGB_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 TGB.units += [("xn", "xp", "channel", corner, (0.84, 0.96)) for corner in TGB_CORNERS]
 
 TGBP = Block("sahra_tgbp", "vrefp DAC unit, bodies on a channel terminal", [
-    Row("xn",   NL,    0.4,  Set(0.68, "carries the unit's share where the p is weak at ss_cold"), "tt", 1, 0.68),
+    Row("xn",   NL,    0.4,  Set(0.68, "carries the unit's share where the p is weak at ss_cold", (0.65, 0.05, 0.0)), "tt", 1, 0.68),
     Row("xp",   PL,    0.4,  Ron(5.6e3, (1.15,), "channel", "xn"),    "tt",   1, 1.25),
 ], units=[("xn", "xp", "channel", corner, (1.15,)) for corner in TGB_CORNERS],
    notes=["On at vrefp, it follows sahra_tgb at 0.96 V, the middle of the outputs of d = +1 holds."])
 
 TGBN = Block("sahra_tgbn", "vrefn DAC unit, bodies on a channel terminal", [
-    Row("xn",   NL,    0.5,  Set(0.44, "longer than the unit's n, which is strongest at 0.65 V"), "tt", 1, 0.44),
+    Row("xn",   NL,    0.5,  Set(0.44, "longer than the unit's n, which is strongest at 0.65 V", (1.15, 0.05, 0.0)), "tt", 1, 0.44),
     Row("xp",   PL,    0.4,  Ron(5.5e3, (0.65,), "channel", "xn"),    "tt",   1, 1.92),
 ], units=[("xn", "xp", "channel", corner, (0.65,)) for corner in TGB_CORNERS],
    notes=["On at vrefn, it follows sahra_tgb at 0.84 V, the middle of the outputs of d = -1 holds."])
@@ -744,19 +744,22 @@ class Sheet:
         width = target.ratio * drawn / row.m
         return Result(width, None, self.full_drive(row), "tt", note)
 
+    def resistance(self, block, pair, body, corner, level):
+        """On-resistance of a transmission-gate pair as drawn, small VDS."""
+        conductance = 0.0
+        for name in pair:
+            row = self.find(block, name)[1]
+            width = self.drawn(block, row) or self.result(block, row).width
+            conductance += self.unit_conductance(row, width / row.m, level, body, corner,
+                                                 self.finger(block, row))
+        return 1 / conductance
+
     def units(self, block):
         """On-resistance of each transmission-gate pair at its levels."""
         lines = []
         for first, second, body, corner, levels in block.units:
-            rows = [self.find(block, name)[1] for name in (first, second)]
-            figures = []
-            for level in levels:
-                conductance = 0.0
-                for row in rows:
-                    width = self.drawn(block, row) or self.result(block, row).width
-                    conductance += self.unit_conductance(row, width / row.m, level, body, corner,
-                                                         self.finger(block, row))
-                figures.append(f"{1 / conductance / 1e3:.2f}")
+            figures = [f"{self.resistance(block, (first, second), body, corner, level) / 1e3:.2f}"
+                       for level in levels]
             lines.append(f"{first} with {second} at {corner}: " + ", ".join(figures)
                          + " kOhm at " + ", ".join(f"{level:g}" for level in levels) + " V")
         return lines

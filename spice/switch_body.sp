@@ -24,14 +24,14 @@ xp a onb b pbody sky130_fd_pr__pfet_01v8_lvt w=1.4  l=0.4 nf=1 ad=0.406  as=0.40
 * The unit's hump at mid-rail at ss_cold would then leave the zero below
 * the switch pole. Each reference unit is sized so its on-resistance at its
 * own reference follows sahra_tgb at the middle of that code's output range
-* (0.96 V for vrefp, 0.84 V for vrefn) over the corners.
+* (0.96 V for vrefp, 0.84 V for vrefn) at the sign-off corners.
 
 .subckt sahra_tgbp a b on onb nbody pbody
 xn a on  b nbody sky130_fd_pr__nfet_01v8_lvt w=0.68 l=0.4 nf=1 ad=0.1972 as=0.1972 pd=1.94 ps=1.94 $ n wider than the unit's, which conducts little at 1.15 V and ss_cold; width to 0.01 um
-xp a onb b pbody sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.4 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 5.6 kOhm at 1.15 V and tt, within 2% of sahra_tgb at 0.96 V at every corner; width to 0.05 um
+xp a onb b pbody sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.4 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 5.6 kOhm at 1.15 V and tt, within 2% of sahra_tgb at 0.96 V at the four sign-off corners; width to 0.05 um
 .ends sahra_tgbp
 
 .subckt sahra_tgbn a b on onb nbody pbody
 xn a on  b nbody sky130_fd_pr__nfet_01v8_lvt w=0.44 l=0.5 nf=1 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ longer than the unit's, which conducts most at 0.65 V; width to 0.01 um
-xp a onb b pbody sky130_fd_pr__pfet_01v8_lvt w=1.92 l=0.4 nf=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42 $ 5.5 kOhm at 0.65 V and tt, within 3% of sahra_tgb at 0.84 V at every corner; width to 0.05 um
+xp a onb b pbody sky130_fd_pr__pfet_01v8_lvt w=1.92 l=0.4 nf=1 ad=0.5568 as=0.5568 pd=4.42 ps=4.42 $ 5.5 kOhm at 0.65 V and tt, within 3% of sahra_tgb at 0.84 V at the four sign-off corners; width to 0.05 um
 .ends sahra_tgbn

@@ -10,8 +10,8 @@ from pathlib import Path
 import pytest
 
 from sahra.gmid import Table
-from sahra.sizing import (Block, Copy, GmId, Least, NetlistError, Ratio, Ron, Row, Sheet, check_netlists,
-                          compare, read_netlist, within)
+from sahra.sizing import (TGB, TGBN, TGBP, Block, Copy, GmId, Least, NetlistError, Ratio, Ron, Row, Sheet,
+                          check_netlists, compare, read_netlist, read_netlists, within)
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -127,3 +127,15 @@ def test_missing_table(tmp_path):
     sheet = Sheet([block], read_netlist(CASES / "sizing_pair.sp"), folder=tmp_path)
     with pytest.raises(FileNotFoundError, match="make tables"):
         sheet.result(block, block.rows[0])
+
+
+@pytest.mark.parametrize("unit, level, middle, spread", [(TGBP, 1.15, 0.96, 0.02), (TGBN, 0.65, 0.84, 0.03)])
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ss_cold", "ff_cold"])
+def test_reference_units_follow_the_unit(unit, level, middle, spread, corner):
+    sheet = Sheet(devices=read_netlists())
+    own = sheet.resistance(unit, ("xn", "xp"), "channel", corner, level)
+    shared = sheet.resistance(TGB, ("xn", "xp"), "channel", corner, middle)
+    assert abs(own / shared - 1) <= spread
+    # the shared unit itself is not flat, so the check can tell the levels apart
+    assert abs(sheet.resistance(TGB, ("xn", "xp"), "channel", "ss_cold", level)
+               / sheet.resistance(TGB, ("xn", "xp"), "channel", "ss_cold", middle) - 1) > 0.05
