@@ -14,7 +14,7 @@
 .subckt sahra_rf a b on onb vdd vss
 
 * poly part
-xr a mid vss sky130_fd_pr__res_high_po w=0.69 l=0.7 $ 0.97 kOhm at ss_hot and 0.85 kOhm at tt, the zero on the switch pole at the sign-off corners with the reference DAC units; length to 0.1 um
+xr a mid vss sky130_fd_pr__res_high_po w=0.69 l=0.7 $ 0.97 kOhm at ss_hot and 0.85 kOhm at tt, the zero within 10% of the switch pole at the sign-off corners; length to 0.1 um
 
 * replica of the feedback switch, two units with their bodies on b as there
 xs1 mid b on onb b b sahra_tgb
