@@ -328,7 +328,10 @@ CI run D is the whole ``.ci/run`` of commit d669737 in a clean clone on
 2278 s: 114 tests passed, the stage's configuration signed off OPEN in
 2083 s (spec 33 of 34 items in 1450 s, faults 4 of 5 in 633 s, the open
 item and the uncaught fault on the pending list) and the core's own
-configuration PASS in 93 s. Mismatch rows ran 8 fixed seeds.
+configuration PASS in 93 s. Mismatch rows ran 8 fixed seeds. CI run G, the
+same run of commit 5a38d33, which changes comments, documents and tests
+only, gave the same figures in every row and the same faults verdict in
+1964 s.
 
 CI run C, which earlier figures of the design notes name, was the whole
 ``.ci/run`` of commit b1f4776 in a clean clone on 25 December 2026 (8
