@@ -57,7 +57,7 @@ The blocks are connected as drawn below.
     code1, code0 <-- code register (p2 fall, rstn)
 
 The core (OTA, CMFB, rf networks, core switches and capacitor array) is
-drawn as one cell, sahra_core, of 19304 um2. Its floor plan and matching
+drawn as one cell, sahra_core, of 18793 um2. Its floor plan and matching
 are described in the core layout document.
 
 2. Ports
@@ -155,7 +155,7 @@ Every row is met at every corner but model_track, a row of the project's
 own, which the model misses at ss_hot and ss_cold (section 6). The noise
 row uses the feedback factor and Cf read at its own corner and is at most
 422 uVrms. The drawn core alone (its own configuration) has no DRC error
-in Magic or KLayout, matches its schematic in netgen, covers 19304 um2 and
+in Magic or KLayout, matches its schematic in netgen, covers 18793 um2 and
 keeps 73.0 deg of hold-loop phase margin at its worst corner with bench
 clocks and bias.
 

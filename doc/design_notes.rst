@@ -1058,3 +1058,34 @@ The function bench's phase timings and output common mode now lie closer
 to the 20 ps run than the former 50 ps limit did (nonoverlap at ff_cold
 2.3 ps from it against 7.9 ps). .ci/run prints the wall time of each
 configuration's sign-off beside the total.
+
+37. Drawing the shorter sources and the new sink row
+----------------------------------------------------
+
+With the sources cut to 34 um fingers the PMOS cascodes stood 5 um taller
+than the sources, and the first drawing failed in signoff
+(``signoff run signoff/sahra_core.toml --only drc,lvs``). The met1 line
+from the tap strip over the sources to the vdd spine crossed the
+cascodes' stripes, so LVS found oap, oam and vdd shorted, and the n-tap
+tooth between the two rows, now as tall as the cascodes, came 0.25 um
+from the strip's implant (nsdm.1, 0.38 um). Joining the strip to the tooth
+instead put their contacts on two grids (licon.2, mcon.2). The strip now
+reaches the vdd rail by three met1 risers over the sources, the tooth
+between the rows stops at the sources' top, and the n-well covers the
+taller cascodes. The first sink pattern, ABBAABBA, put a drain of the p
+side at both ends, which would have tied both end dummies to sinkp. The
+even pattern is now mirrored whole AABB groups, whose ends are sources on
+vss. DRC and LVS then passed, and the core shrank from 131 x 158 um to
+131 x 144 um.
+
+38. A comment edit that broke a planted fault
+---------------------------------------------
+
+CI run F (commit 2bb0e72) failed its faults phase, because a comment on
+the rf poly line of spice/rf.sp had changed and the textbook-rf patch,
+which replaces that line, no longer applied. Its three entries errored
+before any simulation. The patch was made again against the new line and
+checked with ``patch -p1 --dry-run`` and ``git apply --check`` in a clean
+clone, and CI run G of commit 5a38d33 caught the faults as before. A
+change to a line that a planted patch edits needs the patch checked in the
+same change.

@@ -465,6 +465,18 @@ run is named.
        into the summing node, both in hold, tested on kit MIM units
        with a known 150 fF parasitic to 1%
      - tests/test_noise.py, passed
+   * - R31
+     - Once the sampling switches move into sahra_core, cfbp connects only
+       inside it, so the rf shorts of the speedup bench and the model's
+       stage deck (xdut.cfbp to xdut.xcore.fbp) would land on a new node
+       and short nothing
+     - High
+     - None yet. cfbp is a port of sahra_core today, so the shorts hold.
+       The self-check of each shorted run (v(cfbp) - v(fbp) under 1 mV
+       through the hold) comes with the move of the switches
+     - speedup row, 1.85 at tt with rf against rf shorted (the short
+       holds today). The self-check is on the pending list
+       (rf_short_check).
    * - R32
      - The whole sink's gates, first four 8.45 um fingers at l = 2, put
        0.8 pF on vcmfb. Started with vcmfb at vdd, the stage took 1.90 us
