@@ -70,7 +70,8 @@ level comes from outside the stage.
 Port          Direction  Level               Function
 ============  =========  ==================  ==================================================
 vinp, vinm    in         0.9 V +- 0.25 V     Differential input, full scale +-0.5 V
-voutp, voutm  out        0.9 V +- 0.25 V     Residue into the next stage
+voutp, voutm  out        0.9 V +- 0.25 V     Residue into the next stage, which samples it
+                                             on 1 pF per side through its switches
 vrefp, vrefn  in         1.15 V, 0.65 V      DAC reference, Vref = 0.5 V
 vcm           in         0.9 V               Common mode of top plates, CMFB and DAC zero
 vthp, vthn    in         0.9625 V, 0.8375 V  Comparator thresholds, vthp - vthn = Vref/4
@@ -144,9 +145,14 @@ with its worst figure at each. Rows with 8 fixed mismatch seeds give the
 worst seed, and rows at one supply or temperature give the corner whose
 process they use. Source "extracted core" means the whole stage with
 sahra_core simulated from its extracted layout (capacitance only) and the
-other blocks from their schematics. The model's rows come from the model
-with parameters from block simulations at the same corner, the logic
-bench from Icarus and Yosys, and the slack rows from the routed logic.
+other blocks from their schematics. Each output is loaded by the next
+stage's input network, 1 pF per side sampled through eight sahra_tg units
+(about 0.6 kOhm at tt) with its top plates on vcm through four units, and
+every row holds for that load. With 1 pF straight on each output, the
+hold-loop phase margin at ss_cold is below the specification's 55 deg.
+The model's rows come from the model with parameters from block
+simulations at the same corner, the logic bench from Icarus and Yosys,
+and the slack rows from the routed logic.
 The table is generated from CI run D (section 9).
 
 .. include:: characteristics.rst

@@ -574,3 +574,9 @@ run is named.
      - Low
      - None yet, on the pending list
      - signoff/pending, model_clocks_planted_case.
+   * - R37
+     - The documents named only "1 pF per side", and 1 pF straight on
+       each output gives under 55 deg of phase margin at ss_cold
+     - Medium
+     - README and datasheet name the next stage's input network as the load
+     - Text only.
